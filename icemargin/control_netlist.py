@@ -1,0 +1,326 @@
+"""Control logic SPICE netlist writer."""
+
+import argparse
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+CONTROL_PORTS = (
+    ["CLK", "RST_N", "EN", "WE"]
+    + [f"A{i}" for i in range(5)]
+    + [f"D{i}" for i in range(8)]
+    + ["TAP", "LAST", "RWL"]
+    + [f"RA{i}" for i in range(1, 5)]
+    + ["SEL", "SEL_N"]
+    + [f"WD{i}" for i in range(8)]
+    + ["WLEN", "PCH_N", "WREN", "SAE"]
+)
+
+SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+CELL_PREFIX = "sky130_fd_sc_hd__"
+TIE_CELL = "sky130_fd_sc_hd__conb_1"
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_cell_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NetlistError("PDK_ROOT is not set, so the kit's cell netlist cannot be found")
+    return Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def read_cell_library(path):
+    """Return {cell name: (port list, .subckt text)} from a SPICE cell library."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise NetlistError(f"cannot read cell library {path}: {error}") from error
+
+    # join continuation lines
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+
+    cells = {}
+    current = None
+    for line in joined:
+        words = line.split()
+        if not words:
+            if current:
+                current[2].append(line)
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current:
+                raise NetlistError(f"{path}: .subckt {words[1]} opens inside {current[0]}")
+            current = (words[1], words[2:], [line])
+        elif current:
+            current[2].append(line)
+            if keyword == ".ends":
+                cells[current[0]] = (current[1], "\n".join(current[2]))
+                current = None
+    if current:
+        raise NetlistError(f"{path}: .subckt {current[0]} has no .ends")
+    return cells
+
+
+def load_module(json_path, top):
+    try:
+        design = json.loads(Path(json_path).read_text())
+    except (OSError, ValueError) as error:
+        raise NetlistError(f"cannot read Yosys JSON {json_path}: {error}") from error
+    modules = design.get("modules") if isinstance(design, dict) else None
+    if not isinstance(modules, dict):
+        raise NetlistError(f"{json_path} holds no 'modules' table")
+    if top not in modules:
+        raise NetlistError(f"{json_path} has no module {top}")
+    module = modules[top]
+    for key in ("ports", "cells"):
+        if not isinstance(module.get(key), dict):
+            raise NetlistError(f"module {top} in {json_path} has no '{key}' table")
+    return module
+
+
+def port_bit_names(name, port):
+    """Name each bit of a port as in A0, RA4 (LSB first, as Yosys lists them)."""
+    bits = port.get("bits")
+    if not isinstance(bits, list) or not bits:
+        raise NetlistError(f"port {name} has no bits")
+    if len(bits) == 1 and port.get("offset", 0) == 0:
+        return [name]
+    offset = port.get("offset", 0)
+    width = len(bits)
+    if port.get("upto"):
+        return [f"{name}{offset + width - 1 - i}" for i in range(width)]
+    return [f"{name}{offset + i}" for i in range(width)]
+
+
+def node_name(text):
+    cleaned = re.sub(r"[^A-Za-z0-9_]", "_", text.lstrip("\\$"))
+    return cleaned.strip("_") or "net"
+
+
+def instance_name(cell_name, cell, kind, nodes, subckt_ports, directions, used):
+    """Keep a named instance's own name, and name the others after their output net."""
+    if not cell.get("hide_name", 1):
+        base = "x" + node_name(cell_name)
+    else:
+        outputs = [node for pin, node in zip(subckt_ports, nodes) if directions.get(pin) == "output"]
+        base = "x" + (outputs[0] if outputs else "cell") + "_" + kind[len(CELL_PREFIX):]
+    candidate = base
+    suffix = 1
+    while candidate.lower() in used:
+        candidate = f"{base}_{suffix}"
+        suffix += 1
+    used.add(candidate.lower())
+    return candidate
+
+
+def build_netlist(json_path, top=None, port_order=None, cell_library=None):
+    """Return the SPICE text of module top, with the kit cells it uses appended."""
+    top = top or "icemargin_control"
+    port_order = list(port_order or CONTROL_PORTS)
+    library_path = cell_library or kit_cell_library()
+    library = read_cell_library(library_path)
+    module = load_module(json_path, top)
+
+    # name port bits
+    bit_owner = {}
+    port_direction = {}
+    for name, port in module["ports"].items():
+        direction = port.get("direction")
+        if direction not in ("input", "output"):
+            raise NetlistError(f"port {name} has direction {direction!r}, only input and output are mapped")
+        for pin, bit in zip(port_bit_names(name, port), port["bits"]):
+            port_direction[pin] = direction
+            bit_owner.setdefault(bit, []).append(pin)
+
+    # check the port list
+    declared = set(port_direction)
+    wanted = set(port_order)
+    if declared != wanted or len(wanted) != len(port_order):
+        missing = sorted(wanted - declared)
+        extra = sorted(declared - wanted)
+        raise NetlistError(f"ports of {top} differ from the fixed order: missing {missing}, extra {extra}")
+    for pin in ("VDD", "VSS"):
+        if pin in declared:
+            raise NetlistError(f"logic port {pin} collides with a supply")
+
+    # name internal nets
+    used_names = set(port_order) | {"VDD", "VSS"}
+    net_name = {}
+    for bit, pins in bit_owner.items():
+        if isinstance(bit, int):
+            net_name[bit] = pins[0]
+    for name, net in sorted(module.get("netnames", {}).items()):
+        if net.get("hide_name", 1):
+            continue
+        bits = net.get("bits", [])
+        for index, bit in enumerate(bits):
+            if not isinstance(bit, int) or bit in net_name:
+                continue
+            base = node_name(name) + (f"_{index}" if len(bits) > 1 else "")
+            candidate = base
+            suffix = 1
+            while candidate in used_names:
+                candidate = f"{base}_{suffix}"
+                suffix += 1
+            used_names.add(candidate)
+            net_name[bit] = candidate
+
+    def name_of(bit):
+        if bit not in net_name:
+            candidate = f"n{bit}"
+            while candidate in used_names:
+                candidate += "_"
+            used_names.add(candidate)
+            net_name[bit] = candidate
+        return net_name[bit]
+
+    # map cells
+    instance_lines = []
+    used_instances = set()
+    used_cells = []
+    driven = {}
+    loads = set()
+    tie_count = 0
+    for cell_name, cell in module["cells"].items():
+        kind = cell.get("type", "")
+        if not kind.startswith(CELL_PREFIX) or kind not in library:
+            raise NetlistError(f"cell {cell_name} has type {kind!r}, which is not in {library_path}")
+        subckt_ports, _ = library[kind]
+        connections = cell.get("connections", {})
+        directions = cell.get("port_directions", {})
+        unknown = sorted(set(connections) - set(subckt_ports))
+        if unknown:
+            raise NetlistError(f"cell {cell_name} ({kind}) connects {unknown}, which the kit cell does not have")
+        nodes = []
+        for pin in subckt_ports:
+            if pin in SUPPLY_PINS:
+                nodes.append(SUPPLY_PINS[pin])
+                continue
+            bits = connections.get(pin)
+            if bits is None:
+                raise NetlistError(f"cell {cell_name} ({kind}) leaves pin {pin} unconnected")
+            if len(bits) != 1:
+                raise NetlistError(f"cell {cell_name} ({kind}) pin {pin} has {len(bits)} bits")
+            bit = bits[0]
+            direction = directions.get(pin)
+            if direction not in ("input", "output"):
+                raise NetlistError(f"cell {cell_name} ({kind}) pin {pin} has no known direction")
+            if bit in ("0", "1"):
+                if direction == "output":
+                    raise NetlistError(f"cell {cell_name} ({kind}) drives constant {bit} from {pin}")
+                nodes.append("VDD" if bit == "1" else "VSS")
+            elif isinstance(bit, int):
+                if direction == "output":
+                    if bit in driven:
+                        raise NetlistError(f"net {name_of(bit)} has two drivers, {driven[bit]} and {cell_name}")
+                    driven[bit] = cell_name
+                else:
+                    loads.add(bit)
+                nodes.append(name_of(bit))
+            else:
+                raise NetlistError(f"cell {cell_name} ({kind}) pin {pin} is tied to {bit!r}")
+        instance = instance_name(cell_name, cell, kind, nodes, subckt_ports, directions, used_instances)
+        instance_lines.append(f"{instance} {' '.join(nodes)} {kind}")
+        if kind not in used_cells:
+            used_cells.append(kind)
+
+    # check that every load has a driver
+    inputs = {bit for bit, pins in bit_owner.items() if any(port_direction[pin] == "input" for pin in pins)}
+    for bit in sorted(loads, key=str):
+        if bit not in driven and bit not in inputs:
+            raise NetlistError(f"net {name_of(bit)} feeds a cell but nothing drives it")
+
+    # tie constant and aliased outputs
+    link_lines = []
+    tie_lines = []
+    for name, port in module["ports"].items():
+        if port["direction"] != "output":
+            continue
+        for pin, bit in zip(port_bit_names(name, port), port["bits"]):
+            if bit in ("0", "1"):
+                if TIE_CELL not in library:
+                    raise NetlistError(f"output {pin} is constant but {TIE_CELL} is not in {library_path}")
+                tie_ports = library[TIE_CELL][0]
+                spare = f"{pin}_tie_spare"
+                nodes = []
+                for tie_pin in tie_ports:
+                    if tie_pin in SUPPLY_PINS:
+                        nodes.append(SUPPLY_PINS[tie_pin])
+                    elif tie_pin == ("HI" if bit == "1" else "LO"):
+                        nodes.append(pin)
+                    else:
+                        nodes.append(spare)
+                tie_lines.append(f"xtie_{tie_count} {' '.join(nodes)} {TIE_CELL}")
+                tie_count += 1
+                if TIE_CELL not in used_cells:
+                    used_cells.append(TIE_CELL)
+                continue
+            if not isinstance(bit, int):
+                raise NetlistError(f"output {pin} is tied to {bit!r}")
+            if bit not in driven and bit not in inputs:
+                raise NetlistError(f"output {pin} is undriven")
+    for bit, pins in bit_owner.items():
+        if isinstance(bit, int):
+            link_lines += [f"rlink_{pin} {pins[0]} {pin} 1" for pin in pins[1:]]
+
+    # assemble
+    json_label = Path(json_path).as_posix()
+    library_label = Path(library_path).name
+    lines = [
+        f"* {top} transistor netlist",
+        f"* Generated by icemargin/control_netlist.py from {json_label}",
+        f"* and the cells of {library_label}. Do not edit; rebuild it instead.",
+        "",
+        f".subckt {top} {' '.join(port_order)} VDD VSS",
+        "",
+        "* standard cells",
+    ]
+    lines += instance_lines
+    if tie_lines:
+        lines += ["", "* constant outputs"] + tie_lines
+    if link_lines:
+        lines += [
+            "",
+            "* ports joined inside the block",
+            "* A 1 ohm wire joins two ports that carry one net, because a subcircuit cannot name one node twice.",
+        ]
+        lines += link_lines
+    lines += [".ends", "", "* kit cells used above"]
+    for kind in used_cells:
+        lines += ["", library[kind][1]]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the control logic as an ngspice subcircuit.")
+    parser.add_argument("json", help="Yosys JSON of the synthesised control logic")
+    parser.add_argument("spice", help="SPICE file to write")
+    parser.add_argument("--cell-library", help="SPICE cell library (default: the kit's sky130_fd_sc_hd.spice)")
+    args = parser.parse_args(argv)
+
+    print(f"reading {args.json}")
+    try:
+        text = build_netlist(args.json, cell_library=args.cell_library)
+    except NetlistError as error:
+        print(f"control_netlist: {error}", file=sys.stderr)
+        return 1
+    Path(args.spice).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.spice).write_text(text)
+    instances = sum(1 for line in text.split(".ends")[0].splitlines() if line.startswith("x"))
+    print(f"wrote {args.spice} with {instances} cell instances")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
