@@ -1,0 +1,71 @@
+# icemargin
+
+PYTHON ?= python3
+CORNER ?= ss_1v62_85
+CORNERS := tt_1v80_25 ss_1v62_85 ff_1v98_m40 sf_1v62_m40 fs_1v62_85
+CONFIG := signoff/icemargin.toml
+
+# abc can hang where TERM is unset and TMPDIR is long
+export TMPDIR := /tmp
+export TERM ?= xterm
+
+.PHONY: all setup control netlists cell mc trim test signoff clean
+
+all: control
+
+# Python packages the product imports
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+# control logic, synthesised onto sky130_fd_sc_hd and written as SPICE
+control: build/control/icemargin_control.spice
+
+build/control/icemargin_control.spice: rtl/icemargin_control.sv flow/control_synth.tcl icemargin/control_netlist.py
+	@mkdir -p build/control
+	yosys -q -l build/control/synth.log -c flow/control_synth.tcl
+	$(PYTHON) -m icemargin.control_netlist build/control/icemargin_control.json $@
+
+# generated netlists, typed out again from their scripts
+netlists:
+	$(PYTHON) spice/icemargin_array.py
+	$(PYTHON) spice/icemargin_decoder.py
+
+# butterfly curves, read SNM, threshold sensitivities and the second finger's gain
+cell: setup
+	$(PYTHON) -m icemargin.cell_study
+
+# fixed-seed mismatch run of read SNM, write margin and sense offset at one corner
+mc: setup
+	$(PYTHON) -m icemargin.mismatch_report $(CORNER)
+
+# trim code and bitline split at every corner
+trim: setup control
+	@for corner in $(CORNERS); do \
+	  echo "trim at $$corner"; \
+	  signoff sim $(CONFIG) trim --corner $$corner --out build/trim/$$corner || exit 1; \
+	done
+	@echo "| Corner | Code | Split (mV) |"; echo "|---|---|---|"; \
+	for corner in $(CORNERS); do \
+	  code=$$(awk -F, '$$1=="trim_code"{print $$3}' build/trim/$$corner/spec/values.csv); \
+	  split=$$(awk -F, '$$1=="bitline_split"{print $$3}' build/trim/$$corner/spec/values.csv); \
+	  echo "| $$corner | $$code | $$split |"; \
+	done | tee build/trim/codes.md
+
+# product tests
+test: setup control
+	$(PYTHON) -m pytest -q tests
+
+# sign-off of every configuration; only SIGNOFF PASS is signed off
+signoff: setup control
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build
