@@ -290,7 +290,10 @@ def run_ngspice(run_dir, deck):
 def read_measures(text, label):
     values = {}
     for match in re.finditer(rf"^({label}_r\d+_c\d+_qb?)\s*=\s*(\S+)", text, re.M):
-        values[match.group(1)] = float(match.group(2))
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"cell measure {match.group(1)} reads '{match.group(2)}'") from None
     missing = []
     for row in range(ROWS):
         for column in range(COLUMNS):

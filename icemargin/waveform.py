@@ -51,17 +51,27 @@ def value_at(time, values, when):
     return float(np.interp(when, time, values))
 
 
-def crossing(time, values, level, rising, after, before=math.inf):
-    """First time after `after` where values cross level in the given direction."""
-    start = np.searchsorted(time, after)
-    for index in range(max(start, 1), len(time)):
-        if time[index] > before:
+def crossings(time, values, level, rising, after, before=math.inf):
+    """Every time within [after, before] where values cross level in the given direction."""
+    found = []
+    first = max(int(np.searchsorted(time, after, side="right")), 1)
+    for index in range(first, len(time)):
+        if time[index - 1] > before:
             break
         low, high = values[index - 1], values[index]
         crossed = low < level <= high if rising else low > level >= high
-        if crossed:
-            return float(time[index - 1] + (level - low) * (time[index] - time[index - 1]) / (high - low))
-    return None
+        if not crossed:
+            continue
+        when = float(time[index - 1] + (level - low) * (time[index] - time[index - 1]) / (high - low))
+        if after <= when <= before:
+            found.append(when)
+    return found
+
+
+def crossing(time, values, level, rising, after, before=math.inf):
+    """First time within [after, before] where values cross level in the given direction."""
+    found = crossings(time, values, level, rising, after, before)
+    return found[0] if found else None
 
 
 def split_mv(table, bits, vdd, after, before=math.inf):
@@ -151,7 +161,7 @@ def separation_ns(table, first, first_rising, second, second_rising, windows, vd
             continue
         b = crossing(time, signal(table, second), vdd / 2, second_rising, a, stop)
         if b is None:
-            continue
+            raise WaveformError(f"{first} moved at {a * 1e9:.3f} ns but {second} never followed")
         gaps.append((b - a) * 1e9)
     if not gaps:
         raise WaveformError(f"no {first} to {second} pair found in any access")
@@ -168,9 +178,9 @@ def settle_to_enable_ns(table, launched, enable, windows, vdd):
             continue
         latest = None
         for name in launched:
-            for rising in (True, False):
-                when = crossing(time, signal(table, name), vdd / 2, rising, start, rise)
-                if when is not None and (latest is None or when > latest):
+            for when in (crossings(time, signal(table, name), vdd / 2, True, start, rise)
+                         + crossings(time, signal(table, name), vdd / 2, False, start, rise)):
+                if latest is None or when > latest:
                     latest = when
         if latest is not None:
             gaps.append((rise - latest) * 1e9)

@@ -21,12 +21,16 @@ xiso_dl DL iso sense_dl VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 p
 xiso_dlb DLB iso sense_dlb VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 
 * latch loads
-xload_dl sense_dl sense_dlb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54 $ 1 um2 for matching
-xload_dlb sense_dlb sense_dl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54 $ 1 um2 for matching
+* Loads of L = 0.5 um left the latch trip point below threshold on both sides at sf, 1.62 V and -40 C
+* (0.12 uA), and sense_offset at sf_1v62_m40 (schematic, 100 samples) resolved no sample within 4 ns of SAE.
+* Minimum-length loads of the same area carry about 4 uA there.
+xload_dl sense_dl sense_dlb VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.755 as=1.755 pd=13.54 ps=13.54 $ 1 um2 for matching
+xload_dlb sense_dlb sense_dl VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.755 as=1.755 pd=13.54 ps=13.54 $ matched to xload_dl
 
 * latch input pair
-xin_dl sense_dl sense_dlb tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.54 as=0.27 pd=4.54 ps=2.27 $ 1 um2, about 7 mV of offset sigma
-xin_dlb sense_dlb sense_dl tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.54 as=0.27 pd=4.54 ps=2.27 $ 1 um2, about 7 mV of offset sigma
+* With these sizes the offset sigma is 4.8 to 5.5 mV over the corners (sense_offset, schematic, 100 samples).
+xin_dl sense_dl sense_dlb tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.54 as=0.27 pd=4.54 ps=2.27 $ 1 um2 for matching
+xin_dlb sense_dlb sense_dl tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.54 as=0.27 pd=4.54 ps=2.27 $ 1 um2 for matching
 
 * tail
 xtail tail tail_en VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who read only the specification, the plan, the locked rows and the tool notes. Each finding was worked as a concrete failing case, and the plan was changed as the fix column says. A second reading of the plan added S1 to S5. The last column names the bench, row or test that covers each case, or the work that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At ff_1v98_m40 the isolation conducts while SAE falls and the amplifier's low node is pulled up before the output latch closes, so Q flips 1 to 2 ns after the access.
+     - serious
+     - Q comes from a NAND set-reset latch on the two amplifier nodes, set or reset only while SAE is high. The isolation stays closed while SAE or WREN is high.
+     - readwrite, checkerboard and checkerboard_inverse at every corner check Q at 5 ns after the edge and again 0.2 ns before the next edge.
+   * - R2
+     - Pins A[4:1] reach the decoder unregistered, so an address that changes 0.3 ns after the edge opens the next row or two rows.
+     - serious
+     - The decoder and the column mux take the registered address (RA, SEL).
+     - readwrite changes every input 0.5 ns after each edge, at every corner.
+   * - R3
+     - A symmetric cell sits at its trip point after the operating point, so a read gives no split and 240 cells draw crowbar current.
+     - serious
+     - Every macro bench holds RST_N low from time zero and sets each cell, dummy cell, bitline and output latch by .ic. Idle and leakage currents come from transients.
+     - Every macro bench stops with an error if a cell node lies between 20% and 80% of VDD when its window opens (7 ns), and again at its end. leakage averages a 200 ns transient.
+   * - R4
+     - Every checkerboard word is 0x00 or 0xFF, so an alias of A[2] or a short between neighbouring data bits passes.
+     - serious
+     - readwrite writes and reads words 0, 1, 2, 4, 8, 16 and 31 with 0x55, 0xAA, 0x33, 0xCC, 0x0F, 0xF0 and 0x96.
+     - readwrite, and its final check of all 256 cells against the expected contents.
+   * - R5
+     - The drawn array holds the replica column, so LVS against a 16 x 16 schematic finds 128 extra devices.
+     - serious
+     - The array subcircuit contains the replica column (RBL) and the dummy row (RWL).
+     - Not drawn yet. The array's LVS in its analog configuration will cover it.
+   * - R6
+     - Ten checkerboard runs and eight-code trim sweeps cannot finish in the CI aim, and saving every node needs 52 GB.
+     - serious
+     - The trim search starts at code 0 and stops at the first code that meets, one read a code from .ic states. Benches save only the nodes their figures need.
+     - The measured cost of each macro bench is in the datasheet.
+   * - R7
+     - The bitlines swing fully, so the split passes 90 mV within 60 ps and the trim returns code 0 everywhere.
+     - serious
+     - Full swing is budgeted. No planted fault is aimed at taps 1 to 7.
+     - trim at every corner prints the code and the split.
+   * - R8
+     - At sf_1v62_m40 a write pulse set by the read trim may end before the cell flips.
+     - serious
+     - A write ends on LAST, the last tap of the chain, whatever TRIM says.
+     - checkerboard, checkerboard_inverse and readwrite at sf_1v62_m40, which start every written cell at the complement of its first write.
+   * - R9
+     - RWL, lightly loaded, falls ahead of the selected row, so precharge fights open cells.
+     - minor
+     - RWL drives a dummy row with the gates and wire of a real row.
+     - The macro benches print wl_off_to_pch_ns, from the selected wordline falling to PCH_N falling, smallest over the accesses.
+   * - R10
+     - The control path was under-counted in the access budget.
+     - minor
+     - PCH_N and WLEN launch from the access register, and their order is measured.
+     - The macro benches print pch_off_to_wl_ns. checkerboard at ss_1v62_85 prints access_ns.
+   * - R11
+     - Signed figures meet one-sided limits by their sign.
+     - minor
+     - The split is signed in the direction of the data read, so a wrong split is negative. Currents are printed as positive numbers.
+     - tests/test_waveform.py, with both signs of split and current.
+   * - R12
+     - Standby leakage with minimum pull-ups was estimated near 400 nA against 100 nA.
+     - minor
+     - None needed. The schematic leakage at ff, 1.98 V and 85 C is far below the estimate.
+     - leakage at ff_1v98_m40, 85 C (stretch row).
+   * - R13
+     - RST_N released just before an edge can leave the access register metastable.
+     - minor
+     - Release passes through a two-flop synchroniser, and assertion stays asynchronous.
+     - The logic bench, not built yet, will release reset at an edge.
+   * - R14
+     - A one-finger cell still reads and writes without mismatch, so the finger fault moves no binding row.
+     - serious
+     - The finger fault is aimed at an own test that holds the two-finger cell's read SNM above the one-finger sizing's at nominal devices.
+     - tests/test_cell_study.py holds that inequality now. The planted fault itself comes with the other three.
+   * - S1
+     - A reset during a read of word 31 clears the address register while WLEN is still high, so row 0 opens on row 15's bitlines and is overwritten. In a write, clearing A[0] moves the drivers to the neighbouring word.
+     - serious
+     - Only the access register and the reset synchroniser are reset. The address, data and WE registers hold until the next edge.
+     - readwrite asserts RST_N from 1 ns to 3 ns into a read of word 31 and into a write of word 2, then checks every cell of the array at its end.
+   * - S2
+     - Cells that start at the pattern to be written hide a driver that cannot write one polarity.
+     - serious
+     - checkerboard, checkerboard_inverse and readwrite start every written cell at the complement of the first data written to it.
+     - Those three benches at every corner.
+   * - S3
+     - After a read, a write of the complement pulls a data line low while the isolation reopens, and Q takes the written data.
+     - serious
+     - The output latch can be set or reset only while SAE is high, and SAE stays low in a write.
+     - readwrite reads word 1 (0xAA) and then writes 0x55 to it, checking Q at 5 ns and just before the next edge.
+   * - S4
+     - WREN or WLEN can lead SEL and RA from the same edge, so a write driver discharges the previous column or the previous row pulses.
+     - serious
+     - WLEN passes through two kit delay cells after the access register, and WREN is gated from WLEN.
+     - The macro benches print settle_to_wlen_ns and settle_to_wren_ns, from the last of RA, SEL, SEL_N and WD to settle to the rise of WLEN or WREN. The routed control netlist is not simulated yet.
+   * - S5
+     - An access presented on the first edges after reset release is dropped with no sign.
+     - minor
+     - The port table states that the first two rising edges after release are ignored.
+     - readwrite offers a write on both ignored edges and checks that the word keeps its data. The logic bench, not built yet, will check that the third edge performs an access.
