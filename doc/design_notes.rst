@@ -12,3 +12,8 @@ Cell states lost to the save list
 ---------------------------------
 
 The first macro deck saved only the bench's waveforms, so every ``meas`` of a cell node at the window's opening failed with "no such vector". The bench caught it (a missing measure is an error), and the cell nodes are now saved as well. Saving the 512 storage nodes costs little, because a 15 ns run has only about 360 time points.
+
+Sense latch that would not resolve at sf, -40 C
+-----------------------------------------------
+
+With latch loads of W = 2 um and L = 0.5 um, every one of 100 sense_offset samples at sf_1v62_m40 failed to resolve in 4.5 ns, and 3 of 10 still failed in 12 ns. At 1.62 V and -40 C both latch devices sit below threshold at the trip point (0.12 uA through the latch inverter in a DC run), so the latch hangs near 0.57 V. Three sizings were tried at sf_1v62_m40 on the same seeds: all four latch devices at 6.5/0.15 (100 of 100 resolved, 6.87 mV sigma), the input pair alone at 6.5/0.15 (5.30 mV, but only 0.28 uA at the trip point), and the loads alone at 6.5/0.15 (100 of 100 resolved, 5.47 mV, 4.2 uA). The loads alone were kept. They have the same area as before, and a 0.5 mV input now resolves to Q in 1.05 ns at ss_1v62_85 against 2.20 ns.

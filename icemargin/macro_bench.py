@@ -326,7 +326,7 @@ def simulate(name, cycles, state, trim_code, late_inputs, run_dir, vdd, stop_aft
     """Run the cycles and return the waveform table, the ngspice log, and the edges of every cycle."""
     stimulus = Stimulus(vdd, trim_code)
     edges = [FIRST_ACCESS + PERIOD * index for index in range(len(cycles))]
-    stop = edges[-1] + (stop_after if stop_after is not None else PERIOD)
+    stop = edges[-1] + (stop_after if stop_after is not None else PERIOD + 0.5e-9)
     stimulus.clock(list(INIT_EDGES) + edges, stop)
     stimulus.set_level("RST_N", RESET_RELEASE, 1)
 
