@@ -64,7 +64,7 @@ signoff: setup control
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j 6 $$config || exit 1; \
 	done
 
 clean:

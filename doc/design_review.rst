@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who read only the specification, the plan, the locked rows and the tool notes. Each finding was worked as a concrete failing case, and the plan was changed as the fix column says. A second reading of the plan added S1 to S5. The last column names the bench, row or test that covers each case, or the work that will.
+The plan was reviewed before design work, against the specification, the plan, the locked rows and the tool notes alone. Each finding was worked as a concrete failing case, and the plan was changed as the fix column says. A second reading of the plan added S1 to S5. The last column names the bench, row or test that covers each case, or the work that will.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +98,7 @@ The plan was reviewed before design work by reviewers who read only the specific
      - The output latch can be set or reset only while SAE is high, and SAE stays low in a write.
      - readwrite reads word 1 (0xAA) and then writes 0x55 to it, checking Q at 5 ns and just before the next edge.
    * - S4
-     - WREN or WLEN can lead SEL and RA from the same edge, so a write driver discharges the previous column or the previous row pulses.
+     - WREN or WLEN can rise ahead of SEL and RA from the same edge, so a write driver discharges the previous column or the previous row pulses.
      - serious
      - WLEN passes through two kit delay cells after the access register, and WREN is gated from WLEN.
      - The macro benches print settle_to_wlen_ns and settle_to_wren_ns, from the last of RA, SEL, SEL_N and WD to settle to the rise of WLEN or WREN. The routed control netlist is not simulated yet.
