@@ -17,3 +17,18 @@ Sense latch that would not resolve at sf, -40 C
 -----------------------------------------------
 
 With latch loads of W = 2 um and L = 0.5 um, every one of 100 sense_offset samples at sf_1v62_m40 failed to resolve in 4.5 ns, and 3 of 10 still failed in 12 ns. At 1.62 V and -40 C both latch devices sit below threshold at the trip point (0.12 uA through the latch inverter in a DC run), so the latch hangs near 0.57 V. Three sizings were tried at sf_1v62_m40 on the same seeds: all four latch devices at 6.5/0.15 (100 of 100 resolved, 6.87 mV sigma), the input pair alone at 6.5/0.15 (5.30 mV, but only 0.28 uA at the trip point), and the loads alone at 6.5/0.15 (100 of 100 resolved, 5.47 mV, 4.2 uA). The loads alone were kept. They have the same area as before, and a 0.5 mV input now resolves to Q in 1.05 ns at ss_1v62_85 against 2.20 ns.
+
+Replica wordline falling ahead of the selected row
+--------------------------------------------------
+
+In a decoder run with the full array at tt_1v80_25, RWL fell 19 ps before the selected wordline at 50%, so precharge could turn on while a cell was still open. The replica row's predecode line drove two NOR inputs against four on a real line, so its row switched earlier. Two dummy NOR-input loads now sit on the replica predecode line, and the RWL driver's pull-down is 1.26 um against 1.89 um on a row. RWL now falls 49 ps after the slowest wordline at ss_1v62_85 and 26 ps after it at ff_1v98_m40.
+
+Replica detector late and trim codes uneven
+-------------------------------------------
+
+At ss_1v62_85 the first replica took 0.958 ns from RWL to TAP at code 0 and 0.953 ns at code 1, with steps alternating between 0.07 and 0.16 ns. The detector had a weak pull-up, so it tripped low and fired only once RBL was near 0 V, and it also drove the three-level pass-gate tree whenever TRIM0 was low. Swapping the detector's strengths alone gave 0.713 ns at code 0. With the tree replaced by one level of pass gates under a static decode of TRIM, code 0 takes 0.501 ns and each code adds about 0.11 ns at ss. This is still 50 ps over the 0.45 ns line of the access budget, and the access time is met with margin.
+
+Column select settling as the wordline opened
+---------------------------------------------
+
+SEL came from the A[0] register through a buf_4, and SEL_N through one more inverter. At tt_1v80_25 the last of RA, SEL and WD settled only 2 ps before WLEN reached 10%, and at ff_1v98_m40 11 ps after it. SEL and SEL_N now come straight from their own dfxtp_4 registers, with A[0] inverted ahead of the SEL_N register, which gives 85 ps at tt and 68 ps at ff (macro runs on the schematic with a 50 ps time step).

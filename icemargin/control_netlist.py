@@ -186,6 +186,8 @@ def build_netlist(json_path, top=None, port_order=None, cell_library=None):
         return net_name[bit]
 
     # map cells
+    input_bits = {bit for bit, pins in bit_owner.items()
+                  if isinstance(bit, int) and any(port_direction[pin] == "input" for pin in pins)}
     instance_lines = []
     used_instances = set()
     used_cells = []
@@ -222,6 +224,8 @@ def build_netlist(json_path, top=None, port_order=None, cell_library=None):
                 nodes.append("VDD" if bit == "1" else "VSS")
             elif isinstance(bit, int):
                 if direction == "output":
+                    if bit in input_bits:
+                        raise NetlistError(f"cell {cell_name} ({kind}) drives input port {name_of(bit)}")
                     if bit in driven:
                         raise NetlistError(f"net {name_of(bit)} has two drivers, {driven[bit]} and {cell_name}")
                     driven[bit] = cell_name
@@ -304,8 +308,10 @@ def build_netlist(json_path, top=None, port_order=None, cell_library=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the control logic as an ngspice subcircuit.")
-    parser.add_argument("json", help="Yosys JSON of the synthesised control logic")
-    parser.add_argument("spice", help="SPICE file to write")
+    parser.add_argument("json", nargs="?", default="build/control/icemargin_control.json",
+                        help="Yosys JSON of the synthesised control logic (default: %(default)s)")
+    parser.add_argument("spice", nargs="?", default="build/control/icemargin_control.spice",
+                        help="SPICE file to write (default: %(default)s)")
     parser.add_argument("--cell-library", help="SPICE cell library (default: the kit's sky130_fd_sc_hd.spice)")
     args = parser.parse_args(argv)
 

@@ -20,7 +20,7 @@ module icemargin_control (
     output logic       SAE
 );
 
-    logic [4:0] a_q;
+    logic [4:1] a_q;
     logic [7:0] d_q;
     logic       we_q;
     logic [1:0] reset_sync;
@@ -28,13 +28,13 @@ module icemargin_control (
     logic       access_q;
     logic       access_delayed;
     logic       access_mid;
-    logic       sel_n_int;
+    logic       a0_n;
 
     // input registers
     // These have no reset on purpose. A reset during an access must not move
     // the row, the column or the write data while a wordline is still high.
     always_ff @(posedge CLK) begin
-        a_q  <= A;
+        a_q  <= A[4:1];
         d_q  <= D;
         we_q <= WE;
     end
@@ -78,19 +78,21 @@ module icemargin_control (
         .A_N(we_q), .B(TAP), .X(SAE)
     );
 
-    // column select drivers
-    (* keep *) sky130_fd_sc_hd__buf_4 u_sel (
-        .A(a_q[0]), .X(SEL)
+    // column select registers
+    // SEL and SEL_N each come from their own dfxtp_4, with no buffer after the
+    // register, because a buffered SEL settled only as WLEN rose at tt and ff.
+    (* keep *) sky130_fd_sc_hd__inv_1 u_a0_n (
+        .A(A[0]), .Y(a0_n)
     );
-    (* keep *) sky130_fd_sc_hd__inv_1 u_sel_n_pre (
-        .A(a_q[0]), .Y(sel_n_int)
+    (* keep *) sky130_fd_sc_hd__dfxtp_4 u_sel (
+        .CLK(CLK), .D(A[0]), .Q(SEL)
     );
-    (* keep *) sky130_fd_sc_hd__buf_4 u_sel_n (
-        .A(sel_n_int), .X(SEL_N)
+    (* keep *) sky130_fd_sc_hd__dfxtp_4 u_sel_n (
+        .CLK(CLK), .D(a0_n), .Q(SEL_N)
     );
 
     // row address and write data
-    assign RA = a_q[4:1];
+    assign RA = a_q;
     assign WD = d_q;
 
 endmodule

@@ -78,11 +78,24 @@ def array(cell_text):
 
 
 def main(argv):
-    cell = Path(argv[1]) if len(argv) > 1 else HERE / "icemargin_cell.spice"
-    target = Path(argv[2]) if len(argv) > 2 else HERE / "icemargin_array.spice"
+    check = "--check" in argv[1:]
+    paths = [arg for arg in argv[1:] if arg != "--check"]
+    cell = Path(paths[0]) if len(paths) > 0 else HERE / "icemargin_cell.spice"
+    target = Path(paths[1]) if len(paths) > 1 else HERE / "icemargin_array.spice"
+
+    # compare with the committed netlist
+    if check:
+        print(f"checking {target} against {cell}")
+        if not target.exists() or target.read_text() != array(cell.read_text()):
+            print(f"{target.name} is stale: run spice/icemargin_array.py")
+            return 1
+        print(f"{target.name} matches its generator")
+        return 0
+
     print(f"writing {target} from {cell}")
     target.write_text(array(cell.read_text()))
+    return 0
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    sys.exit(main(sys.argv))

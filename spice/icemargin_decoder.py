@@ -7,6 +7,7 @@ ROWS = 16
 DIFFUSION_UM = 0.27
 FF_PER_UM = 0.2
 PREDECODE_UM = 16 * 2.8
+REPLICA_DRIVER_N = 1.26
 
 HERE = Path(__file__).resolve().parent
 
@@ -33,7 +34,7 @@ def nand3(prefix, out, a, b, c, first):
     ]
 
 
-def row(prefix, out, low_n, high_n, first):
+def row(prefix, out, low_n, high_n, first, driver_n=1.89, driver_n_reason=""):
     def why(text):
         return text if first else ""
     return [
@@ -43,8 +44,9 @@ def row(prefix, out, low_n, high_n, first):
         device(f"x{prefix}_nor_nb", f"{prefix}_sel", high_n, "VSS", "VSS", "n", 0.42, 0.15),
         device(f"x{prefix}_pre_p", f"{prefix}_sel_n", f"{prefix}_sel", "VDD", "VDD", "p", 1.26, 0.15, why("taper of about 3 to the driver")),
         device(f"x{prefix}_pre_n", f"{prefix}_sel_n", f"{prefix}_sel", "VSS", "VSS", "n", 0.63, 0.15),
-        device(f"x{prefix}_drv_p", out, f"{prefix}_sel_n", "VDD", "VDD", "p", 3.78, 0.15, why("32 access gates and 54 um of wire, far cell at 50% in about 0.3 ns at ss")),
-        device(f"x{prefix}_drv_n", out, f"{prefix}_sel_n", "VSS", "VSS", "n", 1.89, 0.15, why("pulls the row down as fast as the precharge waits for")),
+        device(f"x{prefix}_drv_p", out, f"{prefix}_sel_n", "VDD", "VDD", "p", 3.78, 0.15, why("32 access gates and 54 um of wire")),
+        device(f"x{prefix}_drv_n", out, f"{prefix}_sel_n", "VSS", "VSS", "n", driver_n, 0.15,
+               driver_n_reason or why("pulls the row down as fast as the precharge waits for")),
     ]
 
 
@@ -85,8 +87,14 @@ def decoder():
     lines += ["", "* replica row predecode, always selected"]
     lines += nand3("pre_replica", "pre_replica_n", "VDD", "VDD", "WLEN", False)
     lines.append(f"cwire_pre_replica pre_replica_n VSS {wire_ff}f")
+    lines += ["", "* replica predecode load, two more NOR inputs"]
+    for index in ("a", "b"):
+        reason = "a real predecode line drives four NOR inputs, the replica row only two" if index == "a" else ""
+        lines.append(device(f"xload_replica_{index}_p", "VDD", "pre_replica_n", "VDD", "VDD", "p", 1.68, 0.15, reason))
+        lines.append(device(f"xload_replica_{index}_n", "VSS", "pre_replica_n", "VSS", "VSS", "n", 0.42, 0.15))
     lines += ["", "* replica row"]
-    lines += row("rowr", "RWL", "pre_replica_n", "pre_replica_n", False)
+    lines += row("rowr", "RWL", "pre_replica_n", "pre_replica_n", False, REPLICA_DRIVER_N,
+                 "weaker than a row driver, so RWL falls after the slowest wordline")
 
     lines += ["", ".ends", ""]
     return "\n".join(lines)
