@@ -5,6 +5,9 @@ CORNER ?= ss_1v62_85
 CORNERS := tt_1v80_25 ss_1v62_85 ff_1v98_m40 sf_1v62_m40 fs_1v62_85
 CONFIG := signoff/icemargin.toml
 
+# at most six sign-off runs at once, because a macro run holds about 3 GB
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+
 # abc can hang where TERM is unset and TMPDIR is long
 export TMPDIR := /tmp
 export TERM ?= xterm
@@ -18,7 +21,7 @@ setup: build/setup.stamp
 
 build/setup.stamp: requirements.txt
 	@mkdir -p build
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	@touch $@
 
 # control logic, synthesised onto sky130_fd_sc_hd and written as SPICE
@@ -64,7 +67,7 @@ signoff: setup control
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
-	  signoff run -j 6 $$config || exit 1; \
+	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
 clean:

@@ -32,3 +32,13 @@ Column select settling as the wordline opened
 ---------------------------------------------
 
 SEL came from the A[0] register through a buf_4, and SEL_N through one more inverter. At tt_1v80_25 the last of RA, SEL and WD settled only 2 ps before WLEN reached 10%, and at ff_1v98_m40 11 ps after it. SEL and SEL_N now come straight from their own dfxtp_4 registers, with A[0] inverted ahead of the SEL_N register, which gives 85 ps at tt and 68 ps at ff (macro runs on the schematic with a 50 ps time step).
+
+Checkerboard over its time limit at ff_1v98_m40
+-----------------------------------------------
+
+In the first whole sign-off run, checkerboard at ff_1v98_m40 had not finished after 25 minutes, while the same bench took 12 to 13 minutes at tt, ss and fs. Two causes were found on the trim read at ff_1v98_m40. The operating point with the .ic states took about 140 s of gmin stepping at -40 C against about 20 s at tt, and it is paid twice in every macro bench (trim read and main run). Trapezoidal integration also rang on the fast kit-cell edges. The macro benches now start the transient from the .ic states without an operating point (``uic``), since RST_N holds the logic for the first 7 ns while the rest settles, and they integrate with gear. The trim read at ff_1v98_m40 fell from 238 s to 35 s, with the same split within 0.5 mV and every cell in its stored state.
+
+Runs killed for memory
+----------------------
+
+A macro run holds about 2.9 GB. Two readwrite runs and two checkerboard_inverse runs of the first sign-off run were killed (ngspice exit -9) while extra trial runs shared the machine with its six macro runs. The sign-off runs six jobs at a time, which needs about 18 GB, and nothing else heavy may run beside it.

@@ -244,8 +244,9 @@ def write_deck(run_dir, name, stimulus, state, measure_times, vdd):
                     measures.append(f"meas tran {tag} find v({node}) at={when:.5e}")
     lines += [
         "",
-        "* KLU solves this netlist about 1.7 times faster than the sparse default",
-        ".options klu",
+        "* KLU solves this netlist about 1.7 times faster than the sparse default, and gear",
+        "* integration damps the ringing that slowed trapezoidal steps at ff_1v98_m40 by about 1.4 times",
+        ".options klu method=gear",
         "",
         ".control",
         "set num_threads=1",
@@ -254,7 +255,9 @@ def write_deck(run_dir, name, stimulus, state, measure_times, vdd):
         "option numdgt=6",
         f"save {saves} i(vmacro)",
         *cell_saves,
-        f"tran 0.1n {stimulus.stop:.5e} 0 0.2n",
+        "* Start from the .ic states without an operating point. At the cold corners the operating point",
+        "* took over 2 minutes of gmin stepping, and RST_N holds the logic for 7 ns while the rest settles.",
+        f"tran 0.1n {stimulus.stop:.5e} 0 0.2n uic",
         "",
         "* cell states",
         *measures,
