@@ -12,7 +12,7 @@ JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 export TMPDIR := /tmp
 export TERM ?= xterm
 
-.PHONY: all setup control netlists cell mc trim test signoff clean
+.PHONY: all setup control netlists cell mc trim test signoff plots clean
 
 all: control
 
@@ -72,3 +72,9 @@ signoff: setup control
 
 clean:
 	rm -rf build
+
+# read and write waveform plot from the sign-off run's readwrite at typical
+plots: setup
+	$(PYTHON) -m icemargin.plot_waves build/signoff/icemargin/spec/readwrite/tt_1v80_25/waves.txt doc/readwrite.png \
+	  --start-ns 165 --stop-ns 200 --row 0 --bit 0 \
+	  --title "readwrite at tt_1v80_25 (schematic): read word 1, write it back inverted"
