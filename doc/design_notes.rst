@@ -42,3 +42,8 @@ Runs killed for memory
 ----------------------
 
 A macro run holds about 2.9 GB. Two readwrite runs and two checkerboard_inverse runs of the first sign-off run were killed (ngspice exit -9) while extra trial runs shared the machine with its six macro runs. The sign-off runs six jobs at a time, which needs about 18 GB, and nothing else heavy may run beside it.
+
+Waveform time axis repeating a point
+------------------------------------
+
+readwrite at ff_1v98_m40 stopped with "waves.txt has a time axis that does not increase". The waveform table was written with seven significant digits, and two time steps near an edge at 127.6 ns were 32 fs apart, so they printed as the same time. The macro benches now write 12 digits. The table reader still rejects a repeated time, because a garbled table must fail.
