@@ -34,7 +34,7 @@ After RST_N is released, the first two rising edges are ignored and the third st
 Timing and current
 ------------------
 
-From the whole sign-off run named in the README. Access time is the worst over both checkerboards, and each separation is the smallest over every access of the checkerboards and readwrite.
+From the CI run named in the README. Access time is the worst over both checkerboards, and each separation is the smallest over every access of the checkerboards and readwrite.
 
 .. list-table::
    :header-rows: 1
@@ -52,66 +52,68 @@ From the whole sign-off run named in the README. Access time is the worst over b
      - Settle to WREN (ns)
    * - tt_1v80_25
      - 0
-     - 1581
-     - 1.91
+     - 1565
+     - 1.87
      - 0
      - 0
      - 0
-     - 0.461
-     - 0.304
-     - 0.249
-     - 0.492
+     - 0.451
+     - 0.319
+     - 0.257
+     - 0.495
    * - ss_1v62_85
      - 0
-     - 1369
-     - 3.15
+     - 1325
+     - 2.91
      - 0
      - 0
-     - not measured
-     - 0.771
-     - 0.459
-     - 0.505
-     - 0.857
+     - 0
+     - 0.723
+     - 0.469
+     - 0.443
+     - 0.799
    * - ff_1v98_m40
      - 0
-     - 1814
-     - None
-     - not measured
-     - not measured
+     - 1796
+     - 1.30
      - 0
-     - 0.250
-     - 0.221
-     - 0.157
-     - 0.336
+     - 0
+     - not measured
+     - 0.302
+     - 0.234
+     - 0.182
+     - 0.360
    * - sf_1v62_m40
      - 0
-     - 1587
-     - 2.75
+     - 1591
+     - 2.58
      - 0
-     - not measured
      - 0
-     - 0.632
-     - 0.458
-     - 0.361
-     - 0.724
+     - 0
+     - 0.607
+     - 0.465
+     - 0.337
+     - 0.685
    * - fs_1v62_85
      - 0
-     - 1175
-     - 2.48
+     - 1124
+     - 2.35
      - 0
      - 0
-     - not measured
-     - 0.583
-     - 0.373
-     - 0.410
-     - 0.705
+     - 0
+     - 0.617
+     - 0.381
+     - 0.360
+     - 0.658
+
+In the same run the average supply current at tt_1v80_25, alternating write and read at 50 MHz, is 121.6 uA (supply_current), and the array's standby leakage at ff, 1.98 V and 85 C is 13.5 nA (leakage).
 
 Cell margins
 ------------
 
-The read butterfly at tt_1v80_25 with nominal devices is shown in butterfly.png. Read SNM is the side of the smaller lobe's largest square, with both bitlines and the wordline at VDD. Write margin is the bitline voltage at which the cell flips as one bitline falls slowly with the wordline at VDD, on the weaker side.
+The read butterfly at tt_1v80_25 with nominal devices is shown below, plotted by ``make cell``. Read SNM is the side of the smaller lobe's largest square, with both bitlines and the wordline at VDD. Write margin is the bitline voltage at which the cell flips as one bitline falls slowly with the wordline at VDD, on the weaker side.
 
-From the same whole sign-off run, 100 mismatch samples at each corner with signoff's fixed seeds.
+From the same CI run, 100 mismatch samples at each corner with signoff's fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +178,7 @@ From the same whole sign-off run, 100 mismatch samples at each corner with signo
 Read and write waveforms
 ------------------------
 
-The plot shows a read of word 1 (0xAA) followed by a write of 0x55 to the same word, from readwrite at tt_1v80_25 on the schematic. Q0 falls to the stored 0 in the read and holds through the write, while DLB0 is pulled to 0 V.
+The plot shows a read of word 1 (0xAA) followed by a write of 0x55 to the same word, from readwrite at tt_1v80_25 on the schematic in the CI run, plotted by ``make plots`` (icemargin/plot_waves.py). Q0 falls to the stored 0 in the read and holds through the write, while DLB0 is pulled to 0 V.
 
 .. image:: readwrite.png
 
@@ -215,4 +217,40 @@ The trim crossings ran before the macro benches changed to gear integration with
 Simulation cost
 ---------------
 
-Each macro run holds about 2.9 GB. Measured on this machine, one run alone on one core.
+Each macro bench runs its trim search and then its main run, one ngspice process at a time, on one thread. The CPU times are those of the ngspice processes in the CI run named in the README, where six runs shared an 8-core machine, and the wall times are whole benches in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - CPU (min)
+     - Wall (min)
+     - Peak memory (GB)
+   * - trim
+     - tt_1v80_25
+     - 0.3
+     - under 1
+     - 2.9
+   * - readwrite
+     - tt_1v80_25
+     - 6.7
+     - 7
+     - 2.9
+   * - checkerboard
+     - tt_1v80_25
+     - 19.1
+     - 23
+     - 3.0
+   * - checkerboard
+     - ff_1v98_m40
+     - 21.5
+     - 26
+     - 3.0
+   * - checkerboard
+     - sf_1v62_m40
+     - 25.7
+     - 30
+     - 3.0
+
+The checkerboards at the cold corners take longer than the 25 minutes that the plan allows a run, so their benches carry a 45-minute limit. Alone on the machine, checkerboard at ff_1v98_m40 took 22.4 minutes. The whole CI run took 49 minutes of wall time.
