@@ -1,6 +1,7 @@
 """Mismatch report for the cell and sense benches."""
 import argparse
 import csv
+import re
 import subprocess
 import sys
 import tomllib
@@ -99,6 +100,30 @@ def read_values(path, bench, corner, samples, figures):
     return result
 
 
+def sample_mean(folder, bench, corner, samples, figure):
+    """Mean of a figure over the sample runs' own printed lines, for a statistic no row records."""
+    values = []
+    for index in range(1, samples + 1):
+        log = folder / "spec" / bench / f"{corner}_sample_{index}" / "run.log"
+        if not log.is_file():
+            raise ReportError(f"no log of sample {index}: {log}")
+        found = re.findall(rf"^\s*{re.escape(figure)}\s*=\s*(\S+)", log.read_text(errors="replace"), re.M)
+        if len(found) != 1:
+            raise ReportError(f"{log} prints {figure} {len(found)} times, expected once")
+        try:
+            values.append(float(found[0]))
+        except ValueError:
+            raise ReportError(f"{log}: {figure} reads {found[0]!r}") from None
+    return sum(values) / len(values)
+
+
+def fill_means(folder, bench, corner, samples, figures):
+    for figure, record in figures.items():
+        if record.get("mean") is None:
+            record["mean"] = sample_mean(folder, bench, corner, samples, figure)
+    return figures
+
+
 def summary_rows(bench, figures):
     rows = []
     for figure, record in sorted(figures.items()):
@@ -126,7 +151,7 @@ def write_summary(path, corner, samples, rows, failures):
         f"# Mismatch summary at {corner}",
         "",
         f"Each figure comes from {samples} mismatch samples of `signoff sim` at {corner}, "
-        "with signoff's own fixed seeds. A statistic that the run records no row for is marked n/a.",
+        "with signoff's own fixed seeds. A mean that no row records is taken from the sample runs' own printed figures.",
         "",
         "| Figure | Mean | Sigma | Mean - 4 sigma | Mean - 5 sigma | Unit | Netlist |",
         "|---|---|---|---|---|---|---|",
@@ -165,6 +190,7 @@ def main(argv=None):
             if not options.no_run:
                 run_bench(bench, options.corner, options.samples, options.cores, folder)
             values = read_values(folder / "spec" / "values.csv", bench, options.corner, options.samples, figures)
+            values = fill_means(folder, bench, options.corner, options.samples, values)
             rows += summary_rows(bench, values)
             print(f"{bench}: read {len(values)} figure(s)", flush=True)
         except (ReportError, tomllib.TOMLDecodeError, OSError) as error:
