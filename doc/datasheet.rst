@@ -69,7 +69,7 @@ From the CI run named in the README. Access time is the worst over both checkerb
      - 0
      - 0
      - 0.723
-     - 0.469
+     - 0.470
      - 0.443
      - 0.799
    * - ff_1v98_m40
@@ -78,10 +78,10 @@ From the CI run named in the README. Access time is the worst over both checkerb
      - 1.30
      - 0
      - 0
-     - not measured
-     - 0.302
+     - 0
+     - 0.294
      - 0.234
-     - 0.182
+     - 0.176
      - 0.360
    * - sf_1v62_m40
      - 0
@@ -217,7 +217,7 @@ The trim crossings ran before the macro benches changed to gear integration with
 Simulation cost
 ---------------
 
-Each macro bench runs its trim search and then its main run, one ngspice process at a time, on one thread. The CPU times are those of the ngspice processes in the CI run named in the README, where six runs shared an 8-core machine, and the wall times are whole benches in that run.
+Each macro bench runs its trim search and then its main run, one ngspice process at a time, on one thread. The CPU times are those of the ngspice processes in the first clean-clone CI run of the same circuits, made before the waveform precision fix, where six runs shared an 8-core machine. The wall times are whole benches in that run.
 
 .. list-table::
    :header-rows: 1
@@ -253,4 +253,4 @@ Each macro bench runs its trim search and then its main run, one ngspice process
      - 30
      - 3.0
 
-The checkerboards at the cold corners take longer than the 25 minutes that the plan allows a run, so their benches carry a 45-minute limit. Alone on the machine, checkerboard at ff_1v98_m40 took 22.4 minutes. The whole CI run took 49 minutes of wall time.
+The checkerboards at the cold corners take longer than the 25 minutes that the plan allows a run, so their benches carry a 45-minute limit. Alone on the machine, checkerboard at ff_1v98_m40 took 22.4 minutes. That CI run took 49 minutes of wall time, and the run named in the README 44 minutes.

@@ -38,7 +38,7 @@ Every figure below is from the schematic with estimated wire loads, because no b
 | Sense amplifier offset sigma, untrimmed | at most 12 mV | 5.47 mV | sf_1v62_m40 (worst) | schematic, 100 samples |
 | Bitline split at sense enable, trimmed code | at least 90 mV, every corner | 1124 mV at code 0 | fs_1v62_85 (worst) | schematic; the specification asks for the extracted array |
 | Checkerboard and inverse, 32 words at 50 MHz | zero bit errors, every corner | 0 | every corner | schematic |
-| Write and read sequence (readwrite) | zero bit errors, every corner | not measured | every corner | schematic |
+| Write and read sequence (readwrite) | zero bit errors, every corner | 0 | every corner | schematic |
 | Read access time, clock to data | at most 5 ns at ss_1v62_85 | 2.91 ns | ss_1v62_85 | schematic; the specification asks for the extracted array |
 | Average supply current, 50 MHz, alternating read and write | at most 180 uA at typical | 121.6 uA | tt_1v80_25 | schematic |
 | Array standby leakage (stretch) | at most 100 nA | 13.5 nA | ff_1v98_m40 at 85 C | schematic |
