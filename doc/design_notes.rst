@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was brought up, with its cause and its fix.
+Each entry is a failure met while the first cut was brought up, with its cause and its fix. Every figure here is from the schematic, in the run or bench that its entry names.
 
 Macro transient far slower than the plan's estimate
 ---------------------------------------------------

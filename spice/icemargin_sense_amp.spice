@@ -2,22 +2,22 @@
 .subckt icemargin_sense_amp DL DLB SAE WREN Q VDD VSS
 
 * isolation control, SAE or WREN
-xor_nor_pa or_mid SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.135 pd=2.54 ps=1.27
+xor_nor_pa or_mid SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.135 pd=2.54 ps=1.27 $ two PMOS in series, so twice the NMOS width and more
 xor_nor_pb iso_n WREN or_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.135 as=0.27 pd=1.27 ps=2.54
 xor_nor_na iso_n SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 xor_nor_nb iso_n WREN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-xor_inv_p iso iso_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+xor_inv_p iso iso_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ drives both isolation gates, a few fF
 xor_inv_n iso iso_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.135 as=0.135 pd=1.54 ps=1.54
 
 * tail enable, SAE through two inverters
 * The tail follows SAE through two stages so that it turns on as the isolation closes. Driven straight from SAE it would drain the data lines through the open isolation for one gate delay.
 xtail_inv1_p sae_n SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 xtail_inv1_n sae_n SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-xtail_inv2_p tail_en sae_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+xtail_inv2_p tail_en sae_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ switches the 3 um tail gate
 xtail_inv2_n tail_en sae_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.135 as=0.135 pd=1.54 ps=1.54
 
 * data-line isolation
-xiso_dl DL iso sense_dl VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+xiso_dl DL iso sense_dl VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ 1 um passes the data-line split in well under 1 ns and adds little load to the latch
 xiso_dlb DLB iso sense_dlb VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 
 * latch loads
@@ -33,7 +33,7 @@ xin_dl sense_dl sense_dlb tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.54 as=
 xin_dlb sense_dlb sense_dl tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.54 as=0.27 pd=4.54 ps=2.27 $ 1 um2 for matching
 
 * tail
-xtail tail tail_en VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+xtail tail tail_en VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54 $ wide enough that the latch pair, not the tail, sets the resolve time
 
 * node detectors
 xdet_dl_p low_dl sense_dl VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38 $ trips low, so the common-mode dip at the start of a sense sets neither side
@@ -45,7 +45,7 @@ xdet_dlb_n low_dlb sense_dlb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 
 * The output latch is set or reset only while SAE is high. Outside a sense the isolation can drag an amplifier node down to about a PMOS threshold (a write, or the recovery after SAE falls), which is near the detector's trip point at fast PMOS.
 xset_pa set_n SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.057 pd=1.38 ps=0.69
 xset_pb set_n low_dlb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.057 as=0.113 pd=0.69 ps=1.38
-xset_na set_n SAE set_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.113 pd=2.22 ps=1.11
+xset_na set_n SAE set_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.113 pd=2.22 ps=1.11 $ series pair, twice the minimum width
 xset_nb set_mid low_dlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.113 as=0.227 pd=1.11 ps=2.22
 xreset_pa reset_n SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.057 pd=1.38 ps=0.69
 xreset_pb reset_n low_dl VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.057 as=0.113 pd=0.69 ps=1.38
@@ -55,7 +55,7 @@ xreset_nb reset_mid low_dl VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.11
 * output set-reset latch
 xhold_pa hold set_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.057 pd=1.38 ps=0.69
 xhold_pb hold hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.057 as=0.113 pd=0.69 ps=1.38
-xhold_na hold set_n hold_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.113 pd=2.22 ps=1.11
+xhold_na hold set_n hold_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.113 pd=2.22 ps=1.11 $ series pair, twice the minimum width
 xhold_nb hold_mid hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.113 as=0.227 pd=1.11 ps=2.22
 xhold_b_pa hold_b reset_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.057 pd=1.38 ps=0.69
 xhold_b_pb hold_b hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.057 as=0.113 pd=0.69 ps=1.38
@@ -63,7 +63,7 @@ xhold_b_na hold_b reset_n hold_b_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 a
 xhold_b_nb hold_b_mid hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.113 as=0.227 pd=1.11 ps=2.22
 
 * output driver
-xout_p Q hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.34 as=0.34 pd=3.06 ps=3.06
+xout_p Q hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.34 as=0.34 pd=3.06 ps=3.06 $ inv_1 input and 5 fF of wire in about 0.1 ns
 xout_n Q hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.176 as=0.176 pd=1.84 ps=1.84
 
 .ends
