@@ -13,7 +13,7 @@ JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/^MemAvailable:/ {print int($$2 
 export TMPDIR := /tmp
 export TERM ?= xterm
 
-.PHONY: all setup control netlists cell mc trim test signoff plots clean gds layout
+.PHONY: all setup control netlists cell mc trim test signoff plots clean gds layout model
 
 all: control
 
@@ -25,13 +25,17 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	@touch $@
 
-# control logic, synthesised onto sky130_fd_sc_hd and written as SPICE
+# control logic, synthesised onto sky130_fd_sc_hd, placed and routed by the stock flow,
+# and written as SPICE with its extracted wire loads
 control: build/control/icemargin_control.spice
 
-build/control/icemargin_control.spice: rtl/icemargin_control.sv flow/control_synth.tcl icemargin/control_netlist.py
+build/control/icemargin_control.spice: rtl/icemargin_control.sv flow/control_synth.tcl flow/config.mk \
+		flow/icemargin_control.sdc flow/dont_touch.tcl flow/pre_cts.tcl flow/post_cts.tcl flow/final_sta.tcl \
+		icemargin/control_netlist.py icemargin/logic_flow.py
 	@mkdir -p build/control
-	yosys -q -l build/control/synth.log -c flow/control_synth.tcl
-	$(PYTHON) -m icemargin.control_netlist build/control/icemargin_control.json $@
+	$(PYTHON) -m icemargin.logic_flow --work build/control
+	$(PYTHON) -m icemargin.control_netlist build/control/icemargin_control_routed.json $@ \
+	  --spef build/control/flow/results/sky130hd/icemargin_control/base/6_final.spef
 
 # generated netlists, typed out again from their scripts
 netlists:
@@ -59,6 +63,11 @@ trim: setup control
 	  echo "| $$corner | $$code | $$split |"; \
 	done | tee build/trim/codes.md
 
+# real-number model: fit from block runs at typical, and its access time against the extracted transistors
+model: setup control gds
+	signoff sim $(CONFIG) model --corner tt_1v80_25 --out build/model
+	cp build/model/spec/model/tt_1v80_25/icemargin_model_params.svh model/
+
 # product tests
 test: setup control
 	$(PYTHON) -m pytest -q tests
@@ -74,12 +83,10 @@ signoff: setup control gds
 clean:
 	rm -rf build
 
-# read and write waveform plot from the sign-off run's readwrite at typical
+# every datasheet plot in doc/ from one sign-off run
+RUN ?= build/signoff/icemargin
 plots: setup
-	$(PYTHON) -m icemargin.plot_waves build/signoff/icemargin/spec/readwrite/tt_1v80_25/waves.txt doc/readwrite.png \
-	  --start-ns 165 --stop-ns 200 --row 0 --bit 0 \
-	  --title "readwrite at tt_1v80_25 (extracted array): read word 1, write it back inverted"
-
+	$(PYTHON) -m icemargin.plots $(RUN)
 
 # drawn array, and the bit cell with two and with one pull-down finger a side for its area
 gds:

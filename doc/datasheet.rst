@@ -1,7 +1,93 @@
 icemargin datasheet
 ===================
 
-icemargin is a 256-bit single-port synchronous SRAM of 32 words of 8 bits on SKY130. Its array, with the replica column and the dummy row, is drawn and extracted (capacitance only), and every macro bench simulates that extracted array with the periphery and the control logic's cells as schematics with estimated wire loads. The cell margins and the sense offset come from block benches on the schematic. Each table names the run that made it, and "the CI run" is the clean-clone run of ``.ci/run`` on 2026-12-25 of the circuits and benches as they stand here, whose sign-off took 174.1 CPU-minutes.
+icemargin is a 256-bit single-port synchronous 6T SRAM macro on SKY130 (sky130A), made as the retention register file of a microcontroller. It holds 32 words of 8 bits in 16 rows and 16 columns behind a 2:1 column mux, and it runs one read or one write a cycle at up to 50 MHz. Each storage node of the cell is pulled down by two separate nfet_01v8 fingers, the planar form of the two-fin driver of FinFET 6T cells, so the cell ratio is 2 and the read static noise margin is wide. The blocks are hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 under ordinary logic rules. The control logic is SystemVerilog, synthesised onto sky130_fd_sc_hd.
+
+The array, with its replica column and dummy row, is drawn and extracted (capacitance only). Every macro bench simulates that extracted array, with the periphery and the control logic's cells as schematics with estimated wire loads. The cell margins and the sense offset come from block benches on the schematic. Each figure below names its source and its run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it is
+   * - the CI run
+     - ``.ci/run`` in a clean clone at commit d2257c2 on 2026-12-25: ``signoff run`` on both configurations, whose sign-off took 174.1 CPU-minutes and 30.5 minutes of wall time on 8 cores
+   * - the crossing runs
+     - ``signoff sim`` of one block bench at one corner with ``--at temp=...`` and 100 samples, on the same decks and block netlists as the CI run (equal file checksums)
+   * - ``make cell``
+     - the cell study, nominal devices on the schematic, no mismatch
+   * - ``make gds``
+     - the array script, which also draws the bit cell alone with two and with one pull-down finger a side
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - An access starts on the rising edge.
+   * - RST_N
+     - input
+     - Active low. Assertion is asynchronous and returns the control logic to idle (wordlines low, precharge on). Release is synchronised to CLK, and the first two rising edges after release are ignored. The array keeps its data, except in a word whose write was cut short.
+   * - EN
+     - input
+     - Access enable, registered at the rising edge. Low means no access.
+   * - WE
+     - input
+     - Write enable, registered at the rising edge. 1 writes D, 0 reads.
+   * - A[4:0]
+     - input
+     - Word address, registered at the rising edge. A[4:1] selects the row and A[0] the column of each pair.
+   * - D[7:0]
+     - input
+     - Write data, registered at the rising edge.
+   * - Q[7:0]
+     - output
+     - Read data. It changes only during a read and holds through writes and idle cycles until the next read.
+   * - TRIM[2:0]
+     - input
+     - Replica delay code for reads, static. Code 0 is the shortest delay. A write always ends on the last tap.
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V.
+
+Bit i of every word is stored in columns 2i (A[0] = 0) and 2i+1 (A[0] = 1) of the row that A[4:1] selects, as the value of the cell's left storage node.
+
+After RST_N falls, WLEN and WREN are low at once, and PCH_N and SAE are low once RWL and TAP have fallen. The address, data and WE registers are not reset, so an access cut short by reset never moves to another word. They load at every rising edge of CLK, in reset or not, so RA, WD, SEL and SEL_N are unknown after power-up until the first rising edge, and keep their values through a reset. Q is not reset either. It holds the last word read, and after power-up it is unknown until the first read.
+
+Operation
+---------
+
+An access starts on the rising edge of CLK when EN is high. A, D and WE are registered on the same edge, and SEL and SEL_N come from one register with complementary outputs. The access register sets, PCH_N turns the bitline precharge off, and after three kit delay cells WLEN opens the addressed wordline and the replica wordline RWL together. In a read, the replica bitline fires a detector whose delay chain gives TAP at the code on TRIM. TAP raises SAE, the sense amplifiers resolve the data lines, and the set-reset latch behind each amplifier drives Q. In a write, the drivers pull the data line of each 0 low while WREN is high, and the access ends on LAST, the end of the chain, whatever TRIM says. TAP or LAST clears the access register, so WLEN falls, and precharge returns once RWL has fallen.
+
+The diagram shows a read of word 1 (0xAA) and the write of 0x55 to the same word on the next access, traced from readwrite at tt_1v80_25 on the extracted array in the CI run. Each character is 0.1 ns, the scale gives the time after the clock edge, and a signal is drawn high above VDD/2. WL0 is the row that holds word 1, and DL0 and DLB0 are the data lines of bit 0. The testbench changes every input 0.5 ns after the edge (X).
+
+::
+
+              read of word 1 (0xAA)                     write of 0x55 to word 1
+                 |0   |0.5 |1   |1.5 |2   |2.5 |3          |0   |0.5 |1   |1.5 |2   |2.5 |3
+   CLK        __/-----------------------------------    __/-----------------------------------
+   A D WE EN  =======X==============================    =======X==============================
+   PCH_N      _______/---------------------\________    _______/-------------------------\____
+   WLEN       __________/-----------\_______________    ___________/--------------\___________
+   WL0        ______________/-----------\___________    ______________/---------------\_______
+   RWL        ______________/------------\__________    ______________/---------------\_______
+   SAE        ____________________/---------------\_    ______________________________________
+   WREN       ______________________________________    _____________/--------------\_________
+   DL0        -----------------\_____________/------    ----------------------------\/--------
+   DLB0       --------------------------------------    --------------\____________________/--
+   Q0         ------------------------\_____________    ______________________________________
+
+Note that the write holds its wordline longer than the read, because it waits for LAST. Q0 falls to the stored 0 about 2.1 ns after the edge and holds through the write.
+
+.. figure:: readwrite.png
+
+   readwrite at tt_1v80_25, extracted array, CI run: the same read and write as traced above. Made by ``python3 -m icemargin.plots``.
 
 Operating conditions
 --------------------
@@ -22,67 +108,139 @@ Operating conditions
      -
      - 50 MHz
 
-The corners of every table are tt_1v80_25 (tt, 1.80 V, 25 C), ss_1v62_85 (ss, 1.62 V, 85 C), ff_1v98_m40 (ff, 1.98 V, -40 C), sf_1v62_85 (sf, 1.62 V, 85 C) and fs_1v62_m40 (fs, 1.62 V, -40 C). In this kit sf has faster NMOS and slower PMOS than tt, and fs the reverse, so sf_1v62_85 is the weakest read (slow pull-up, fast access and pull-down, hot) and fs_1v62_m40 the weakest write (slow access devices and write drivers, fast pull-up, cold).
-
-Operation
----------
-
-An access starts on the rising edge of CLK when EN is high. A, D and WE are registered on the same edge, and SEL and SEL_N come from one register with complementary outputs. The access register sets, PCH_N turns the bitline precharge off, and after three kit delay cells WLEN opens the addressed wordline and the replica wordline RWL together. In a read, the replica bitline fires a detector whose delay chain gives TAP at the code on TRIM. TAP raises SAE, the sense amplifiers resolve the data lines, and the set-reset latch behind each amplifier drives Q. In a write, the drivers pull the data line of each 0 low while WREN is high, and the access ends on LAST, the end of the chain, whatever TRIM says. TAP or LAST clears the access register, so WLEN falls, and precharge returns once RWL has fallen.
-
-After RST_N is released, the first two rising edges are ignored and the third starts an access. A reset asserted during an access ends it at once. The addressed word of a write cut short by reset holds unknown data, and every other word keeps its contents.
-
-Timing and current
-------------------
-
-From the CI run, on the extracted array. Access time is the worst over both checkerboards. The trim search picks code 0 at every corner.
-
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Trim code
-     - Split (mV)
-     - Access (ns)
-     - Checkerboard errors
-     - Inverse errors
-     - readwrite errors
+     - Process
+     - VDD
+     - Temperature
+     - Passives
+     - Why
    * - tt_1v80_25
-     - 0
-     - 1402
-     - 2.13
-     - 0
-     - 0
-     - 0
+     - tt
+     - 1.80 V
+     - 25 C
+     - typical
+     - typical
    * - ss_1v62_85
-     - 0
-     - 1216
-     - 3.43
-     - 0
-     - 0
-     - 0
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+     - access time, headroom
    * - ff_1v98_m40
-     - 0
-     - 1569
-     - 1.49
-     - 0
-     - 0
-     - 0
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+     - races and hold, and leakage at 85 C
    * - sf_1v62_85
-     - 0
-     - 1304
-     - 2.64
-     - 0
-     - 0
-     - 0
+     - sf
+     - 1.62 V
+     - 85 C
+     - typical
+     - weakest read (slow pull-up, fast access and pull-down, hot)
    * - fs_1v62_m40
+     - fs
+     - 1.62 V
+     - -40 C
+     - typical
+     - weakest write (slow access devices and write drivers, fast pull-up, cold)
+
+In this kit sf has faster NMOS and slower PMOS than tt, and fs the reverse. The combinations that these corners leave out are run as crossings (see Range crossings).
+
+Results by corner
+-----------------
+
+The macro rows, from the CI run on the extracted array. Every macro bench runs the trim search at its own corner first and uses the code it picks. Access time is the worst over both checkerboards.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt_1v80_25
+     - ss_1v62_85
+     - ff_1v98_m40
+     - sf_1v62_85
+     - fs_1v62_m40
+   * - Checkerboard, 32 words at 50 MHz, bit errors
      - 0
-     - 1269
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Inverse checkerboard, bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Write and read sequence (readwrite), bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Read access time, clock to data (ns)
+     - at most 5 at ss_1v62_85
+     - 2.13
+     - 3.43
+     - 1.49
+     - 2.64
      - 2.77
+   * - Bitline split at sense enable, trimmed code (mV)
+     - at least 90
+     - 1402
+     - 1216
+     - 1569
+     - 1304
+     - 1269
+   * - Trim code (stretch)
+     - no limit
+     - 0
+     - 0
      - 0
      - 0
      - 0
 
-In the same run the average supply current at tt_1v80_25, alternating write and read at 50 MHz, is 123.9 uA (supply_current), and the array's whole standby current at ff, 1.98 V and 85 C is 18.7 nA (leakage): 13.9 nA from the array supply and 4.8 nA of bitline leakage through the access devices, fed by the precharge.
+Three rows hold at one corner only. From the CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Corner
+     - Result
+     - Source
+   * - Average supply current, 50 MHz, alternating read and write
+     - at most 180 uA
+     - tt_1v80_25
+     - 123.9 uA
+     - extracted array
+   * - Array standby current, with the bitlines' leakage (stretch)
+     - at most 100 nA
+     - ff_1v98_m40 at 85 C
+     - 18.7 nA
+     - extracted array
+   * - Model access time against the transistors
+     - within 10%
+     - tt_1v80_25
+     - no run yet
+     - model
+
+The supply current is taken over alternating writes and reads at 50 MHz, with the input drivers on their own supply. The standby current is the array supply (13.9 nA) and the bitline leakage through the access devices into the stored zeros (4.8 nA), fed by the precharge, averaged from 100 ns to 200 ns of a transient.
+
+The trim search picks code 0 at every corner, because the bitlines swing nearly fully before the wordline falls.
+
+.. figure:: trim_by_corner.png
+
+   Trim code and bitline split by corner, trim bench on the extracted array, CI run. Made by ``python3 -m icemargin.plots``.
 
 Access sequence
 ---------------
@@ -144,14 +302,14 @@ The smallest of each over readwrite, both checkerboards and supply_current in th
      - 0.718
      - 0.237
 
-These are measured on the synthesised control netlist. The routed netlist with its wire loads is not built yet.
+These are measured on the synthesised control netlist. The routed netlist with its wire loads is not simulated yet.
 
-Cell margins
-------------
+Cell margins and sense offset
+-----------------------------
 
-The read butterflies of the cell at tt_1v80_25 and sf_1v62_85, and of the one-finger sizing at tt_1v80_25, all with nominal devices on the schematic, are shown below, plotted by ``make cell``. Read SNM is the side of the smaller lobe's largest square, with both bitlines and the wordline at VDD. Write margin is the bitline voltage at which the cell flips as one bitline falls slowly with the wordline at VDD, on the weaker side.
+Read SNM is the side of the smaller lobe's largest square, with both bitlines and the wordline at VDD. Write margin is the bitline voltage at which the cell flips as one bitline falls slowly with the wordline at VDD, on the weaker side. The sense offset is the signed input offset of the untrimmed amplifier, found by bisection. Each figure is taken over 100 mismatch samples with signoff's fixed seeds, on the schematic. Sigma is the sample standard deviation (n - 1), as signoff takes it, and mean minus k sigma is computed from the two.
 
-From the CI run, 100 mismatch samples at each corner with signoff's fixed seeds, on the schematic. The sense offset bench caps its time step at 100 ps, and in the run before that cap its sigma was within 0.05 mV of these figures at every corner. The worst read SNM is at sf_1v62_85 (142.2 mV at mean minus 4 sigma, against 60 mV) and the worst write margin at fs_1v62_m40 (304.6 mV, against 150 mV).
+The limits are 60 mV for read SNM at mean minus 4 sigma, 150 mV for write margin at mean minus 4 sigma, and 12 mV for the offset sigma. Mean minus 5 sigma of read SNM is a stretch row held to 60 mV. The first five rows are from the CI run and the last three from the crossing runs.
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +368,127 @@ From the CI run, 100 mismatch samples at each corner with signoff's fixed seeds,
      - 41.7
      - 304.6
      - 5.55
+   * - sf, 1.62 V, -40 C (crossing)
+     - 270.6
+     - 21.5
+     - 184.8
+     - 163.3
+     - 698.2
+     - 54.9
+     - 478.5
+     - 5.44
+   * - fs, 1.62 V, 85 C (crossing)
+     - 365.8
+     - 23.2
+     - 272.9
+     - 249.7
+     - 480.7
+     - 43.1
+     - 308.4
+     - 4.78
+   * - ss, 1.62 V, -40 C (crossing)
+     - 353.7
+     - 21.5
+     - 267.7
+     - 246.3
+     - 529.9
+     - 40.7
+     - 367.1
+     - 5.58
 
-.. image:: butterfly.png
+The worst of each figure over the five corners and the three crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - Read SNM, mean minus 4 sigma
+     - at least 60 mV
+     - 142.2 mV
+     - sf_1v62_85
+   * - Read SNM, mean minus 5 sigma (stretch)
+     - at least 60 mV
+     - 118.4 mV
+     - sf_1v62_85
+   * - Write margin, mean minus 4 sigma
+     - at least 150 mV
+     - 304.6 mV
+     - fs_1v62_m40
+   * - Sense offset sigma, untrimmed
+     - at most 12 mV
+     - 5.58 mV
+     - ss, 1.62 V, -40 C (crossing)
+
+The sense offset bench caps its time step at 100 ps. In the run before that cap, its sigma was within 0.05 mV of these figures at every corner.
+
+.. figure:: butterfly_worst.png
+
+   Read butterflies of the samples with the lowest, the median and the highest read SNM at sf_1v62_85, cell_snm on the schematic, CI run. The dashed square is the largest square of the lowest sample's smaller lobe. Made by ``python3 -m icemargin.plots``.
+
+.. figure:: read_snm_hist.png
+
+   Read SNM over 100 samples at sf_1v62_85, cell_snm on the schematic, CI run, with mean minus 4 and 5 sigma and the 60 mV limit. Made by ``python3 -m icemargin.plots``.
+
+.. figure:: write_margin_hist.png
+
+   Write margin over 100 samples at fs_1v62_m40, cell_write on the schematic, CI run, with mean minus 4 sigma and the 150 mV limit. Made by ``python3 -m icemargin.plots``.
+
+.. figure:: sense_offset_hist.png
+
+   Sense amplifier input offset over 100 samples at fs_1v62_m40, the worst of the five corners, sense_offset on the schematic, CI run. Made by ``python3 -m icemargin.plots``.
+
+Range crossings
+---------------
+
+The crossings are the combinations of process and temperature that no locked corner holds, each at 1.62 V: sf at -40 C (slow pull-ups cold, where the first sense latch failed to resolve), fs at 85 C, and ss at -40 C (slow and cold, every stack's headroom). Each block bench was run once at each crossing with 100 samples, one bench at one corner, for example:
+
+::
+
+   signoff sim signoff/icemargin.toml cell_snm --corner sf_1v62_85 --at temp=-40 --samples 100 -j 1 --out build/crossings/cell_snm_sf_m40
+
+The corner name sets the process, the supply and the passives, and ``--at`` moves the temperature. The deck of sample n sets the ngspice seed to n at every corner and crossing, so each crossing draws the same 100 mismatch samples as the corners. A rerun of cell_snm at sf_1v62_85 in the same way gave the CI run's mean and sigma to the printed digit. The figures are in the table under Cell margins and sense offset.
+
+Every sample resolved and every row holds at the crossings. Two things differ from the corners. The write margin sigma at sf, -40 C is 54.9 mV against 41.5 to 42.2 mV at the corners, and its mean minus 4 sigma (478.5 mV) still lies far above the worst corner's. The sense offset sigma at ss, -40 C (5.58 mV) is the largest of all eight conditions, 0.03 mV above fs_1v62_m40.
+
+The macro benches (trim, readwrite) have not been run at the crossings on the present circuit.
+
+Bit cell
+--------
+
+The cell's second pull-down finger is the planar form of the second fin of a FinFET cell. It raises the read SNM by more than it costs in area:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Drawn size
+     - Area
+     - Read SNM at tt_1v80_25
+     - Read SNM at sf_1v62_85
+   * - Two fingers a side (icemargin)
+     - 2.840 um x 3.675 um
+     - 10.44 um2
+     - 384.5 mV
+     - 270.1 mV
+   * - One finger a side
+     - 2.840 um x 2.975 um
+     - 8.45 um2
+     - 275.8 mV
+     - 174.3 mV
+   * - Second finger's gain
+     -
+     - +23.5%
+     - +39.4%
+     - +55.0%
+
+The sizes are the tiling pitch of the drawn cell (``make gds``), and the read SNM is from ``make cell`` on the schematic with nominal devices. The gain is largest at sf_1v62_85, where the access and pull-down devices are fast and the pull-up is slow.
+
+.. figure:: butterfly.png
+
+   Read butterflies of the cell at tt_1v80_25 and sf_1v62_85 and of the one-finger sizing at tt_1v80_25, nominal devices on the schematic, ``make cell``.
 
 Drawn cell and array
 --------------------
@@ -227,57 +504,33 @@ The array is drawn by ``layout/icemargin_array.py`` (``make gds``) under the kit
    * - Bit cell, two pull-down fingers a side (tiling pitch)
      - 2.840 um x 3.675 um
      - 10.44 um2
-   * - Bit cell, one pull-down finger a side (same script)
-     - 2.840 um x 2.975 um
-     - 8.45 um2
    * - Array, 17 x 17 cells with straps, labels and edges
      - 51.08 um x 63.305 um
      - 3233.6 um2, against a budget of 5,000 um2
 
-``make layout`` (``signoff run signoff/icemargin_array.toml``) finds no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match of 2,304 devices, and 1,000 fF of extracted wiring capacitance in all (about 10 to 12 fF on a bitline, 15 fF on a wordline and 26 fF on RWL). Its own read bench reads rows 0 and 15 of the extracted array at every corner with no bit error.
+``make layout`` (``signoff run signoff/icemargin_array.toml``) finds no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match of 2,304 devices, and 1,000 fF of extracted wiring capacitance in all (about 10 to 12 fF on a bitline, 15 fF on a wordline and 26 fF on RWL). Its own read bench reads rows 0 and 15 of the extracted array at every corner with no bit error. The array configuration passed in the CI run.
 
-.. image:: cell_layout.png
+.. figure:: cell_layout.png
 
-.. image:: array_layout.png
+   The bit cell with two pull-down fingers a side, drawn by ``make gds`` in the tree of the CI run. Made by ``python3 -m icemargin.plots``.
 
-Read and write waveforms
-------------------------
+.. figure:: array_layout.png
 
-The plot shows a read of word 1 (0xAA) followed by a write of 0x55 to the same word, from readwrite at tt_1v80_25 on the extracted array in the first clean-clone run of the drawn array, whose readwrite figures equal the CI run's, plotted by ``make plots`` (icemargin/plot_waves.py). Q0 falls to the stored 0 in the read and holds through the write, while DLB0 is pulled to 0 V.
+   The array with its replica column and dummy row, the GDS that the CI run simulated. Made by ``python3 -m icemargin.plots``.
 
-.. image:: readwrite.png
+Real-number model
+-----------------
 
-Range crossings
----------------
+The real-number model is a SystemVerilog description of the macro by its equations: wordline delay, cell read current into the bitline capacitance, replica discharge, tap delay, amplifier resolution and output delay. It is the macro's timing view, and the logic bench runs the control logic around it. Its parameters are not typed in. The model bench fits them from block simulations at its own corner, picks the trim code as the macro benches do, runs the model, and then compares its access time with the extracted transistors on the reads of a checkerboard at tt_1v80_25. The row holds the model to the transistors within 10% at that corner.
 
-The shortest benches were run once at crossings of the supply and temperature ranges, with ``signoff sim ... --at``, on the first schematic. These runs predate the drawn array, the single select register and the present skewed corners, and the crossings that the present corners leave out (sf at -40 C, fs at 85 C and ss at -40 C) have not been run yet.
+The model bench has not yet run in a sign-off run, so this section gives no fitted parameter and no error yet, and the pending list carries the row.
 
-.. list-table::
-   :header-rows: 1
+Control logic verification
+--------------------------
 
-   * - Bench
-     - Condition
-     - Result
-   * - trim
-     - ss, 1.62 V, -40 C
-     - code 0, split 1572 mV
-   * - trim
-     - ff, 1.62 V, 85 C
-     - code 0, split 1431 mV
-   * - sense_offset, 20 samples
-     - ss, 1.62 V, -40 C
-     - sigma 5.35 mV
-   * - sense_offset, 20 samples
-     - ff, 1.62 V, 85 C
-     - sigma 4.54 mV
-   * - cell_snm and cell_write, 20 samples
-     - ss, 1.62 V, -40 C
-     - read SNM 340.0 mV mean, 20.4 mV sigma; write margin 535.2 mV mean, 48.9 mV sigma
-   * - cell_snm and cell_write, 20 samples
-     - ff, 1.62 V, 85 C
-     - read SNM 261.2 mV mean, 22.0 mV sigma; write margin 658.2 mV mean, 49.9 mV sigma
+The control logic is checked three ways. A self-checking logic bench runs it around the real-number model, releases RST_N at a clock edge, and checks that the third rising edge after release performs an access. A reset test in Icarus holds the control logic's outputs to the RST_N entry of the port table and fails on any unknown output. One short script takes the synthesised logic through the kit's stock OpenROAD flow, which must route with no violation and show no negative setup or hold slack at the slow and fast corners with a 5% derate. A planted fault, a control register that ignores EN or clears on the wrong signal, must be caught by the logic bench.
 
-The trim crossings ran before the macro benches changed to gear integration without an operating point (see the design notes).
+None of these has run in a sign-off run yet, so this section gives no figure, and the pending list carries their rows. Until the routed control netlist with its wire loads is simulated, the separations under Access sequence are measured on the synthesised netlist only.
 
 Simulation cost
 ---------------
@@ -309,7 +562,7 @@ Each macro bench runs its trim search and then its main run, one ngspice process
      - 11.5
      - 11.0
      - 13.5
-     - 11.3
+     - 11.4
      - 12.4
    * - checkerboard_inverse
      - 11.6
@@ -319,11 +572,44 @@ Each macro bench runs its trim search and then its main run, one ngspice process
      - 12.7
    * - supply_current
      - 2.3
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
+
+The block benches are far cheaper. Each crossing run took, in CPU-seconds for 100 samples on one thread (user and system time of the whole ``signoff sim``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - sf, 1.62 V, -40 C
+     - fs, 1.62 V, 85 C
+     - ss, 1.62 V, -40 C
+   * - cell_snm
+     - 59.4
+     - 57.9
+     - 59.5
+   * - cell_write
+     - 37.4
+     - 36.2
+     - 34.7
+   * - sense_offset
+     - 74.2
+     - 70.4
+     - 71.3
 
 ``.ci/run`` reads the shell's own account of its children's CPU time before and after the sign-off. The whole sign-off (both configurations, with the block benches at 100 samples, the planted faults, DRC, LVS and extraction) took 174.1 CPU-minutes and 30.5 minutes of wall time in the CI run, so a 2-core machine needs about 90 minutes for it within CI's 120. The first clean-clone run of the drawn array, before the sense offset bench capped its time step, took 216.8 CPU-minutes, and the first circuit's sign-off took about 260.
 
 The macro benches cap the time step at 2 ns and let ngspice bypass devices whose voltages have not moved (design notes, "Macro runs over the CPU budget of a two-core machine"). Every figure of the macro benches was the same to the printed digit in both clean-clone runs of the drawn array.
+
+Plots
+-----
+
+Every plot above except the finger comparison (``make cell``) is made by one command from a sign-off run folder, and each title names the run:
+
+::
+
+   python3 -m icemargin.plots build/signoff/icemargin
+
+The command reads the per-sample runs under ``spec/<bench>/<corner>_sample_<n>/``, the trim and readwrite logs, and the drawn GDS of the same tree, which must be the GDS that the run's report lists. It stops with a message, and writes nothing more, when a sample, a log, a figure or a file is missing. The plots in this datasheet were made from the CI run.

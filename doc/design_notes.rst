@@ -82,3 +82,43 @@ Offset search too narrow for the planted latch fault
 ----------------------------------------------------
 
 With the sense latch pair typed at minimum size, 2 of 100 sense_offset samples at tt_1v80_25 read the same value at both bounds of the bisection (plus and minus 200 mV), and the bench stopped with an error instead of a figure, so the fault gave a crash rather than a missed row. The bounds are now plus and minus 400 mV with one more halving, which keeps the 0.4 mV step. The faulty latch now gives 77.0 mV of sigma over all 100 samples, against 5.17 mV for the design (tt_1v80_25, schematic).
+
+Clock tree and hold repair blocked by the select register
+---------------------------------------------------------
+
+The control logic's flow marks the cells that set the access sequence (the WLEN delay chain, the sequencing gates, the select register and its drivers) as dont_touch, so that the resizer cannot move the separations that the macro benches measure. Clock tree synthesis then stopped with ODB-0370, because it could not connect the tree to the select register's clock pin, and hold repair stopped with RSZ-3009 on A[0], whose only load was that register. The register is now released for the clock tree and for hold repair and marked again after them, so the tree reaches its clock pin and the hold buffer on A[0] sits ahead of its D pin. Its cell type is unchanged, which the flow script checks for all ten marked cells.
+
+Constant net in the reset synchroniser
+--------------------------------------
+
+Global routing stopped with DRT-0305, because the constant 1 into the synchroniser's first stage had become a power-type net. Synthesis now maps constants onto a conb_1 tie cell (hilomap), and the routed netlist carries that cell.
+
+Port buffers behind the wordline enable
+---------------------------------------
+
+The stock flow put a clkdlybuf4s15_1 on 16 inputs and 12 outputs. On RA and WD that delay would have put the address and the data behind WLEN. The block's ports meet the decoder, the column and the sense blocks inside the macro, not pads, so the flow now places no port buffers (DONT_BUFFER_PORTS).
+
+Delay cell on the access clear
+------------------------------
+
+At the fast corner, hold repair put a dlygate4sd3_1 between the access clear and the access register's reset pin, to meet a removal check from the WE register through the clear mux, and that delay would have stretched every access. TAP and LAST are low at every clock edge, so the mux output does not move when the WE register changes, and the path is false. The constraints now say so, with that reason, and the clear has no added cell.
+
+Model fit decks: measures named after nodes
+-------------------------------------------
+
+In the first core deck of the model fit, a measure named ``tap`` made ``v(tap)`` read back as that measure's value, so the measure of TAP's fall failed as out of interval. The sense deck had the same clash with ``sae0`` and ``q0``. No measure is now named after a node (``tap_rise``, ``sense_on``, ``sense_out``).
+
+Model fit: sense amplifier started resolved
+-------------------------------------------
+
+The first sense deck of the model fit set the amplifier's nodes by ``.ic`` to the data-line levels. That put the low node below what the PMOS isolation can pass, so the latch had resolved before SAE and the delay at the largest split came out 0.20 ns against 0.37 ns. The nodes now start precharged and follow the data lines for 1 ns before SAE rises.
+
+Model fit: detector threshold below any real trip point
+-------------------------------------------------------
+
+RBL falls at about 8.7 V/ns at tt_1v80_25, so RBL taken when the detector's output crossed VDD/2 was 0.29 V, well past the detector's trip. DETECTOR_V is now RBL when the detector's output starts to rise (10% of VDD, 0.685 V), and DETECTOR_NS holds the rest of the delay.
+
+Routed control netlist costs macro run time
+-------------------------------------------
+
+With the routed control netlist in place of the synthesised one, readwrite at tt_1v80_25 took 4,137 time points against 3,292 and about 30% more CPU (420 s against 318 s, two runs at once). Most of the added points fall on the clock edges, where the clock tree's three buffers now switch in turn. Runs with parts of the routed netlist taken out put about 48 s of the difference on the clock tree, 20 s on the 16 hold buffers, 20 s on the net capacitances and 9 s on the tree's dummy load. All but the dummy load belong to the design, and the flow no longer places the dummy load. Raising reltol to 2e-3 cut 24% but moved pch_off_to_wl_ns by 105 ps, and trtol=10 cut 12% but moved it by 22 ps, so neither was kept.

@@ -76,7 +76,7 @@ The plan was reviewed before design work, against the specification, the plan, t
      - RST_N released just before an edge can leave the access register metastable.
      - minor
      - Release passes through a two-flop synchroniser, and assertion stays asynchronous.
-     - The logic bench, not built yet, will release reset at an edge.
+     - logic_bench releases RST_N 1 ps after, 1 ps before and exactly at a rising edge of CLK, and checks the accesses that follow.
    * - R14
      - A one-finger cell still reads and writes without mismatch, so the finger fault moves no binding row.
      - serious
@@ -100,13 +100,13 @@ The plan was reviewed before design work, against the specification, the plan, t
    * - S4
      - WREN or WLEN can rise ahead of SEL and RA from the same edge, so a write driver discharges the previous column or the previous row pulses.
      - serious
-     - WLEN passes through two kit delay cells after the access register, and WREN is gated from WLEN.
-     - The macro benches print settle_to_wlen_ns and settle_to_wren_ns, from the last of RA, SEL, SEL_N and WD to settle to WLEN or WREN starting to conduct, and stop below their floors (C1). The routed control netlist is not simulated yet.
+     - WLEN passes through three kit delay cells after the access register (two in the first plan, see C5), and WREN is gated from WLEN. The flow keeps those cells, the sequencing gates and the select register as they were synthesised, and places no port buffers on RA or WD.
+     - The macro benches print settle_to_wlen_ns and settle_to_wren_ns, from the last of RA, SEL, SEL_N and WD to settle to WLEN or WREN starting to conduct, and stop below their floors (C1), on the routed control netlist with its extracted wire loads at every corner.
    * - S5
      - An access presented on the first edges after reset release is dropped with no sign.
      - minor
      - The port table states that the first two rising edges after release are ignored.
-     - readwrite offers a write on both ignored edges and checks that the word keeps its data. The logic bench, not built yet, will check that the third edge performs an access.
+     - readwrite offers a write on both ignored edges and checks that the word keeps its data. logic_bench checks that the first two edges after release are ignored and that the third performs an access.
    * - C1
      - The sequencing separations could not fail. The settle time looked for RA, SEL and WD crossings only up to the enable's rise, so a signal that settled after WLEN or WREN was left out (RA at 1.0 ns, WLEN at 2.0 ns and SEL at 2.5 ns gave +1.0 ns where the truth is -0.5 ns). Nothing bounded any separation, and the precharge separations were taken at 50% of VDD, 43 to 60 ps kinder than at the devices' thresholds at ff_1v98_m40.
      - serious
@@ -141,7 +141,7 @@ The plan was reviewed before design work, against the specification, the plan, t
      - RA, WD, SEL and SEL_N have no reset, on purpose (S1), so after RST_N falls they stay unknown until a clock edge, and a reset test that fails on any unknown output would fail.
      - minor
      - The port table states when each output is known after reset: WLEN and WREN at once, PCH_N and SAE once RWL and TAP have fallen, RA, WD, SEL and SEL_N from the first rising edge of CLK, and Q from the first read.
-     - The Icarus reset test, not built yet, which will hold the logic to that table.
+     - logic_reset, the Icarus reset test of the gate-level netlist with the kit's cell models around the real-number model, which counts every output that is unknown at a time the port table says it is known.
    * - C8
      - The fault that types the sense amplifier's latch pair at minimum size is caught by sense_offset_sigma, a short bench that needs no model, yet it was listed as waiting for the model.
      - minor

@@ -22,6 +22,13 @@ SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CELL_PREFIX = "sky130_fd_sc_hd__"
 TIE_CELL = "sky130_fd_sc_hd__conb_1"
 
+# Output pins of the kit's cells, which may be left open: the unused side of a
+# tie cell, or a dummy clock-tree load. An open input still fails.
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM", "GCLK"}
+
+# units of a SPEF *C_UNIT line, in farads
+SPEF_CAP_UNITS = {"PF": 1e-12, "FF": 1e-15, "NF": 1e-9, "UF": 1e-6, "F": 1.0}
+
 
 class NetlistError(Exception):
     pass
@@ -89,6 +96,108 @@ def load_module(json_path, top):
     return module
 
 
+def read_spef(path):
+    """Return {net name: total capacitance in farads} from a SPEF file's *D_NET lines.
+
+    Each net's *CAP entries must add up to its total, so that a garbled or cut file fails.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"cannot read parasitics {path}: {error}") from error
+    if not lines or not lines[0].startswith("*SPEF"):
+        raise NetlistError(f"{path} does not start with a *SPEF line")
+
+    # header and name map
+    unit = None
+    names = {}
+    in_map = False
+    index = 0
+    while index < len(lines) and not lines[index].startswith("*D_NET"):
+        words = lines[index].split()
+        if words and re.fullmatch(r"\*[A-Z_]+", words[0]):
+            in_map = words[0] == "*NAME_MAP"
+        if words and words[0] == "*C_UNIT":
+            if len(words) != 3 or words[2].upper() not in SPEF_CAP_UNITS:
+                raise NetlistError(f"{path}:{index + 1}: cannot read '{lines[index]}'")
+            try:
+                unit = float(words[1]) * SPEF_CAP_UNITS[words[2].upper()]
+            except ValueError:
+                raise NetlistError(f"{path}:{index + 1}: cannot read '{lines[index]}'") from None
+        elif in_map and len(words) == 2 and re.fullmatch(r"\*\d+", words[0]):
+            names[words[0]] = words[1].replace("\\", "")
+        index += 1
+    if unit is None:
+        raise NetlistError(f"{path} has no *C_UNIT line")
+
+    # nets
+    caps = {}
+    net = None
+    for number in range(index, len(lines)):
+        words = lines[number].split()
+        where = f"{path}:{number + 1}"
+        if not words:
+            continue
+        if words[0] == "*D_NET":
+            if net is not None:
+                raise NetlistError(f"{where}: *D_NET opens before net {net[0]} has its *END")
+            if len(words) != 3:
+                raise NetlistError(f"{where}: cannot read '{lines[number]}'")
+            name = names.get(words[1], words[1]).replace("\\", "")
+            try:
+                total = float(words[2])
+            except ValueError:
+                raise NetlistError(f"{where}: cannot read '{lines[number]}'") from None
+            if name in caps:
+                raise NetlistError(f"{where}: net {name} appears twice")
+            net = [name, total, 0.0, False]
+        elif net is None:
+            raise NetlistError(f"{where}: '{lines[number]}' lies outside any *D_NET")
+        elif words[0] == "*CAP":
+            net[3] = True
+        elif words[0].startswith("*") and words[0] != "*END":
+            net[3] = False
+        elif words[0] == "*END":
+            name, total, summed, _ = net
+            if total < 0 or abs(summed - total) > 1e-3 * total + 1e-9:
+                raise NetlistError(f"{where}: net {name} totals {total} but its *CAP entries add up to {summed}")
+            caps[name] = total * unit
+            net = None
+        elif net[3]:
+            if len(words) not in (3, 4):
+                raise NetlistError(f"{where}: cannot read capacitor '{lines[number]}'")
+            try:
+                net[2] += float(words[-1])
+            except ValueError:
+                raise NetlistError(f"{where}: cannot read capacitor '{lines[number]}'") from None
+    if net is not None:
+        raise NetlistError(f"{path} ends inside net {net[0]}, which has no *END")
+    if not caps:
+        raise NetlistError(f"{path} holds no *D_NET")
+    return caps
+
+
+def bit_keys(module):
+    """Map every net name that the module uses, as in A[0] or access_q, to its bit."""
+    keys = {}
+    named = dict(module.get("ports", {}))
+    named.update(module.get("netnames", {}))
+    for name, net in named.items():
+        bits = net.get("bits", [])
+        offset = net.get("offset", 0)
+        for index, bit in enumerate(bits):
+            if not isinstance(bit, int):
+                continue
+            if len(bits) == 1 and offset == 0:
+                key = name
+            elif net.get("upto"):
+                key = f"{name}[{offset + len(bits) - 1 - index}]"
+            else:
+                key = f"{name}[{offset + index}]"
+            keys[key.lstrip("\\")] = bit
+    return keys
+
+
 def port_bit_names(name, port):
     """Name each bit of a port as in A0, RA4 (LSB first, as Yosys lists them)."""
     bits = port.get("bits")
@@ -124,8 +233,11 @@ def instance_name(cell_name, cell, kind, nodes, subckt_ports, directions, used):
     return candidate
 
 
-def build_netlist(json_path, top=None, port_order=None, cell_library=None):
-    """Return the SPICE text of module top, with the kit cells it uses appended."""
+def build_netlist(json_path, top=None, port_order=None, cell_library=None, spef_path=None):
+    """Return the SPICE text of module top, with the kit cells it uses appended.
+
+    With spef_path, every net also gets its extracted capacitance, lumped to VSS.
+    """
     top = top or "icemargin_control"
     port_order = list(port_order or CONTROL_PORTS)
     library_path = cell_library or kit_cell_library()
@@ -168,6 +280,9 @@ def build_netlist(json_path, top=None, port_order=None, cell_library=None):
             if not isinstance(bit, int) or bit in net_name:
                 continue
             base = node_name(name) + (f"_{index}" if len(bits) > 1 else "")
+            # Keep a net from reading as a number, such as 00 from _00_.
+            if base[0].isdigit():
+                base = "n" + base
             candidate = base
             suffix = 1
             while candidate in used_names:
@@ -210,6 +325,13 @@ def build_netlist(json_path, top=None, port_order=None, cell_library=None):
                 nodes.append(SUPPLY_PINS[pin])
                 continue
             bits = connections.get(pin)
+            if bits is None and pin in OUTPUT_PINS:
+                candidate = node_name(f"{cell_name}_{pin}_open")
+                while candidate in used_names:
+                    candidate += "_"
+                used_names.add(candidate)
+                nodes.append(candidate)
+                continue
             if bits is None:
                 raise NetlistError(f"cell {cell_name} ({kind}) leaves pin {pin} unconnected")
             if len(bits) != 1:
@@ -278,6 +400,24 @@ def build_netlist(json_path, top=None, port_order=None, cell_library=None):
         if isinstance(bit, int):
             link_lines += [f"rlink_{pin} {pins[0]} {pin} 1" for pin in pins[1:]]
 
+    # extracted wire loads
+    wire_lines = []
+    if spef_path is not None:
+        caps = read_spef(spef_path)
+        keys = bit_keys(module)
+        unknown = sorted(name for name in caps if name not in keys)
+        if unknown:
+            raise NetlistError(f"{spef_path} names nets that {top} lacks: {', '.join(unknown[:5])}")
+        loaded = {keys[name]: value for name, value in caps.items()}
+        used_bits = sorted(set(driven) | loads | inputs, key=str)
+        missing = [name_of(bit) for bit in used_bits if bit not in loaded]
+        if missing:
+            raise NetlistError(f"{spef_path} has no extracted load for net {', '.join(missing[:5])}"
+                               + (f" and {len(missing) - 5} more" if len(missing) > 5 else ""))
+        for bit in used_bits:
+            node = name_of(bit)
+            wire_lines.append(f"cwire_{node} {node} VSS {loaded[bit] * 1e15:.4f}f")
+
     # assemble
     json_label = Path(json_path).as_posix()
     library_label = Path(library_path).name
@@ -285,12 +425,22 @@ def build_netlist(json_path, top=None, port_order=None, cell_library=None):
         f"* {top} transistor netlist",
         f"* Generated by icemargin/control_netlist.py from {json_label}",
         f"* and the cells of {library_label}. Do not edit; rebuild it instead.",
+    ]
+    if spef_path is not None:
+        lines += [
+            "* The cells are the block as placed and routed by the stock OpenROAD flow (icemargin/logic_flow.py),",
+            f"* and each net carries its total capacitance from OpenROAD's extraction ({Path(spef_path).as_posix()}),",
+            "* coupling included, lumped to VSS.",
+        ]
+    lines += [
         "",
         f".subckt {top} {' '.join(port_order)} VDD VSS",
         "",
         "* standard cells",
     ]
     lines += instance_lines
+    if wire_lines:
+        lines += ["", "* extracted wire loads"] + wire_lines
     if tie_lines:
         lines += ["", "* constant outputs"] + tie_lines
     if link_lines:
@@ -313,11 +463,12 @@ def main(argv=None):
     parser.add_argument("spice", nargs="?", default="build/control/icemargin_control.spice",
                         help="SPICE file to write (default: %(default)s)")
     parser.add_argument("--cell-library", help="SPICE cell library (default: the kit's sky130_fd_sc_hd.spice)")
+    parser.add_argument("--spef", help="extracted parasitics of the routed block, whose net capacitances are added")
     args = parser.parse_args(argv)
 
-    print(f"reading {args.json}")
+    print(f"reading {args.json}" + (f" and {args.spef}" if args.spef else ""))
     try:
-        text = build_netlist(args.json, cell_library=args.cell_library)
+        text = build_netlist(args.json, cell_library=args.cell_library, spef_path=args.spef)
     except NetlistError as error:
         print(f"control_netlist: {error}", file=sys.stderr)
         return 1

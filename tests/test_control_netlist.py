@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from icemargin.control_netlist import NetlistError, build_netlist, kit_cell_library, read_cell_library
+from icemargin.control_netlist import NetlistError, build_netlist, kit_cell_library, read_cell_library, read_spef
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path("tests/cases/control")
@@ -104,3 +104,81 @@ def test_unset_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(NetlistError, match="PDK_ROOT"):
         kit_cell_library()
+
+
+# extracted wire loads
+
+TINY_LOADS = {"CLK": "3.1000f", "D0": "1.2000f", "D1": "0.7000f", "Q1": "2.1000f", "Q2": "0.5000f",
+              "QN": "0.9000f", "d_n": "0.4000f"}
+
+
+def wire_loads(text):
+    body = text.split(".ends", 1)[0]
+    return {line.split()[1]: line.split()[3] for line in body.splitlines() if line.startswith("cwire_")}
+
+
+def with_loads(spef):
+    print(f"adding wire loads from {spef}")
+    return build_netlist(CASES / "tiny.json", top="tiny", port_order=TINY_PORTS,
+                         cell_library=CASES / "cells.spice", spef_path=CASES / spef)
+
+
+def test_every_net_gets_its_extracted_load():
+    assert wire_loads(with_loads("tiny.spef")) == TINY_LOADS
+
+
+def test_femtofarad_units_give_the_same_loads():
+    assert wire_loads(with_loads("tiny_ff.spef")) == TINY_LOADS
+
+
+def test_loads_go_to_vss_and_cells_stay_as_they_were():
+    text = with_loads("tiny.spef")
+    assert "cwire_d_n d_n VSS 0.4000f" in text
+    assert instances(text) == instances(tiny())
+    assert "OpenROAD's extraction" in text
+
+
+def test_netlist_without_parasitics_has_no_wire_loads():
+    assert wire_loads(tiny()) == {}
+
+
+def test_spef_reader_sums_coupling_into_the_total():
+    caps = read_spef(CASES / "tiny.spef")
+    assert caps["CLK"] == pytest.approx(3.1e-15)
+    assert caps["D[1]"] == pytest.approx(0.7e-15)
+    assert len(caps) == 7
+
+
+def test_truncated_parasitics_fail():
+    with pytest.raises(NetlistError, match="has no \\*END"):
+        with_loads("truncated.spef")
+
+
+def test_garbled_parasitics_fail():
+    with pytest.raises(NetlistError, match="cannot read capacitor"):
+        with_loads("garbled.spef")
+
+
+def test_total_that_disagrees_with_its_capacitors_fails():
+    with pytest.raises(NetlistError, match="net QN totals"):
+        with_loads("wrong_total.spef")
+
+
+def test_net_with_no_extracted_load_fails():
+    with pytest.raises(NetlistError, match="no extracted load for net d_n"):
+        with_loads("no_load.spef")
+
+
+def test_extracted_net_missing_from_the_netlist_fails():
+    with pytest.raises(NetlistError, match="lacks: stray"):
+        with_loads("extra_net.spef")
+
+
+def test_missing_parasitics_fail():
+    with pytest.raises(NetlistError, match="cannot read parasitics"):
+        with_loads("absent.spef")
+
+
+def test_open_input_still_fails():
+    with pytest.raises(NetlistError, match="leaves pin A unconnected"):
+        tiny("open_input.json")
