@@ -60,28 +60,17 @@ Bit i of every word is stored in columns 2i (A[0] = 0) and 2i+1 (A[0] = 1) of th
 
 After RST_N falls, WLEN and WREN are low at once, and PCH_N and SAE are low once RWL and TAP have fallen. The address, data and WE registers are not reset, so an access cut short by reset never moves to another word. They load at every rising edge of CLK, in reset or not, so RA, WD, SEL and SEL_N are unknown after power-up until the first rising edge, and keep their values through a reset. Q is not reset either. It holds the last word read, and after power-up it is unknown until the first read.
 
+A, D, WE and EN may change from 0.5 ns after a rising edge of CLK, and must be stable 10 ns after it, half a cycle ahead of the next edge. The control logic's flow times its registers to these windows at the slow and fast corners (see Control logic).
+
 Operation
 ---------
 
 An access starts on the rising edge of CLK when EN is high. A, D and WE are registered on the same edge, and SEL and SEL_N come from one register with complementary outputs. The access register sets, PCH_N turns the bitline precharge off, and after three kit delay cells WLEN opens the addressed wordline and the replica wordline RWL together. In a read, the replica bitline fires a detector whose delay chain gives TAP at the code on TRIM. TAP raises SAE, the sense amplifiers resolve the data lines, and the set-reset latch behind each amplifier drives Q. In a write, the drivers pull the data line of each 0 low while WREN is high, and the access ends on LAST, the end of the chain, whatever TRIM says. TAP or LAST clears the access register, so WLEN falls, and precharge returns once RWL has fallen.
 
-The diagram shows a read of word 1 (0xAA) and the write of 0x55 to the same word on the next access, traced from readwrite at tt_1v80_25 on the extracted array in the CI run. Each character is 0.1 ns, the scale gives the time after the clock edge, and a signal is drawn high above VDD/2. WL0 is the row that holds word 1, and DL0 and DLB0 are the data lines of bit 0. The testbench changes every input 0.5 ns after the edge (X).
+The diagram shows a read of word 1 (0xAA) and the write of 0x55 to the same word on the next access, traced from readwrite at tt_1v80_25 on the extracted array in the CI run by ``python3 -m icemargin.plots``. Each character is 0.1 ns, the scale gives the time after the clock edge, and a signal is drawn high above VDD/2. WL0 is the row that holds word 1, and DL0 and DLB0 are the data lines of bit 0. The testbench changes every input 0.5 ns after the edge (X).
 
-::
-
-              read of word 1 (0xAA)                     write of 0x55 to word 1
-                 |0   |0.5 |1   |1.5 |2   |2.5 |3          |0   |0.5 |1   |1.5 |2   |2.5 |3
-   CLK        __/-----------------------------------    __/-----------------------------------
-   A D WE EN  =======X==============================    =======X==============================
-   PCH_N      _______/---------------------\________    _______/-------------------------\____
-   WLEN       __________/-----------\_______________    ___________/--------------\___________
-   WL0        ______________/-----------\___________    ______________/---------------\_______
-   RWL        ______________/------------\__________    ______________/---------------\_______
-   SAE        ____________________/---------------\_    ______________________________________
-   WREN       ______________________________________    _____________/--------------\_________
-   DL0        -----------------\_____________/------    ----------------------------\/--------
-   DLB0       --------------------------------------    --------------\____________________/--
-   Q0         ------------------------\_____________    ______________________________________
+.. literalinclude:: readwrite_timing.txt
+   :lines: 3-
 
 Note that the write holds its wordline longer than the read, because it waits for LAST. Q0 falls to the stored 0 about 2.1 ns after the edge and holds through the write.
 
@@ -309,7 +298,7 @@ Cell margins and sense offset
 
 Read SNM is the side of the smaller lobe's largest square, with both bitlines and the wordline at VDD. Write margin is the bitline voltage at which the cell flips as one bitline falls slowly with the wordline at VDD, on the weaker side. The sense offset is the signed input offset of the untrimmed amplifier, found by bisection. Each figure is taken over 100 mismatch samples with signoff's fixed seeds, on the schematic. Sigma is the sample standard deviation (n - 1), as signoff takes it, and mean minus k sigma is computed from the two.
 
-The limits are 60 mV for read SNM at mean minus 4 sigma, 150 mV for write margin at mean minus 4 sigma, and 12 mV for the offset sigma. Mean minus 5 sigma of read SNM is a stretch row held to 60 mV. The first five rows are from the CI run and the last three from the crossing runs.
+The limits are 60 mV for read SNM at mean minus 4 sigma, 150 mV for write margin at mean minus 4 sigma, and 12 mV for the offset sigma. Mean minus 5 sigma of read SNM is a stretch row held to 60 mV. The first five rows are from the CI run and the last four from the crossing runs.
 
 .. list-table::
    :header-rows: 1
@@ -395,8 +384,17 @@ The limits are 60 mV for read SNM at mean minus 4 sigma, 150 mV for write margin
      - 40.7
      - 367.1
      - 5.58
+   * - ff, 1.62 V, 85 C (crossing)
+     - 273.5
+     - 23.4
+     - 179.9
+     - 156.5
+     - 651.2
+     - 41.8
+     - 484.0
+     - 4.68
 
-The worst of each figure over the five corners and the three crossings:
+The worst of each figure over the five corners and the four crossings:
 
 .. list-table::
    :header-rows: 1
@@ -443,17 +441,64 @@ The sense offset bench caps its time step at 100 ps. In the run before that cap,
 Range crossings
 ---------------
 
-The crossings are the combinations of process and temperature that no locked corner holds, each at 1.62 V: sf at -40 C (slow pull-ups cold, where the first sense latch failed to resolve), fs at 85 C, and ss at -40 C (slow and cold, every stack's headroom). Each block bench was run once at each crossing with 100 samples, one bench at one corner, for example:
+The crossings are the combinations of process, supply and temperature that no locked corner holds: sf at -40 C (slow pull-ups cold, where the first sense latch failed to resolve), fs at 85 C and ss at -40 C (slow and cold, every stack's headroom), each at 1.62 V, and ff at 1.62 V and 85 C (fast and hot at low supply). Each was run once outside CI, one bench at one corner, for example:
 
 ::
 
    signoff sim signoff/icemargin.toml cell_snm --corner sf_1v62_85 --at temp=-40 --samples 100 -j 1 --out build/crossings/cell_snm_sf_m40
+   signoff sim signoff/icemargin.toml readwrite --corner ff_1v98_m40 --at vdd=1.62 --at temp=85 -j 1 --out build/crossings/readwrite_ff_1v62_85
 
-The corner name sets the process, the supply and the passives, and ``--at`` moves the temperature. The deck of sample n sets the ngspice seed to n at every corner and crossing, so each crossing draws the same 100 mismatch samples as the corners. A rerun of cell_snm at sf_1v62_85 in the same way gave the CI run's mean and sigma to the printed digit. The figures are in the table under Cell margins and sense offset.
+The corner name sets the process and the passives, and ``--at`` moves the supply and the temperature. The block benches ran with 100 samples. The deck of sample n sets the ngspice seed to n at every corner and crossing, so each crossing draws the same 100 mismatch samples as the corners, and a rerun of cell_snm at sf_1v62_85 in the same way gave the CI run's mean and sigma to the printed digit. Their figures are in the table under Cell margins and sense offset.
 
-Every sample resolved and every row holds at the crossings. Two things differ from the corners. The write margin sigma at sf, -40 C is 54.9 mV against 41.5 to 42.2 mV at the corners, and its mean minus 4 sigma (478.5 mV) still lies far above the worst corner's. The sense offset sigma at ss, -40 C (5.58 mV) is the largest of all eight conditions, 0.03 mV above fs_1v62_m40.
+readwrite, the macro bench that runs the trim search, every access type and a reset in the middle of a read and of a write, ran at each crossing on the extracted array with the routed control netlist of the CI run:
 
-The macro benches (trim, readwrite) have not been run at the crossings on the present circuit.
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Split (mV)
+     - Bit errors
+     - settle_to_wlen (ns)
+     - settle_to_wren (ns)
+     - pch_off_to_wl (ns)
+     - wl_off_to_pch (ns)
+   * - sf, 1.62 V, -40 C
+     - 0
+     - 1357.5
+     - 0
+     - 0.387
+     - 0.714
+     - 0.751
+     - 0.330
+   * - fs, 1.62 V, 85 C
+     - 0
+     - 1151.3
+     - 0
+     - 0.457
+     - 0.733
+     - 0.774
+     - 0.207
+   * - ss, 1.62 V, -40 C
+     - 0
+     - 1353.8
+     - 0
+     - 0.528
+     - 0.881
+     - 0.960
+     - 0.359
+   * - ff, 1.62 V, 85 C
+     - 0
+     - 1325.9
+     - 0
+     - 0.317
+     - 0.551
+     - 0.595
+     - 0.178
+
+Every sample resolved and every row holds at the crossings. Two things differ from the corners. The write margin sigma at sf, -40 C is 54.9 mV against 41.5 to 42.2 mV at the corners, and its mean minus 4 sigma (478.5 mV) still lies far above the worst corner's. The sense offset sigma at ss, -40 C (5.58 mV) is the largest of all nine conditions, 0.03 mV above fs_1v62_m40. The smallest split of all, 1151.3 mV at fs, 85 C, is still more than twelve times the 90 mV limit.
+
+The macro has no resistor or capacitor of the kit. Its wire loads are the array's extracted capacitance, the routed control netlist's extracted net capacitance and the estimated wires of the periphery, none of which follows the corner's passives, so the crossing of passives against transistors moves nothing and was not run.
 
 Bit cell
 --------
@@ -586,18 +631,22 @@ The block benches are far cheaper. Each crossing run took, in CPU-seconds for 10
      - sf, 1.62 V, -40 C
      - fs, 1.62 V, 85 C
      - ss, 1.62 V, -40 C
+     - ff, 1.62 V, 85 C
    * - cell_snm
      - 59.4
      - 57.9
      - 59.5
+     - 64.7
    * - cell_write
      - 37.4
      - 36.2
      - 34.7
+     - 39.1
    * - sense_offset
      - 74.2
      - 70.4
      - 71.3
+     - 73.2
 
 ``.ci/run`` reads the shell's own account of its children's CPU time before and after the sign-off. The whole sign-off (both configurations, with the block benches at 100 samples, the planted faults, DRC, LVS and extraction) took 174.1 CPU-minutes and 30.5 minutes of wall time in the CI run, so a 2-core machine needs about 90 minutes for it within CI's 120. The first clean-clone run of the drawn array, before the sense offset bench capped its time step, took 216.8 CPU-minutes, and the first circuit's sign-off took about 260.
 

@@ -20,6 +20,7 @@ from matplotlib.patches import Rectangle  # noqa: E402
 
 from icemargin import plot_waves  # noqa: E402
 from icemargin.snm import SnmError, lobe_squares, read_butterfly, rotated  # noqa: E402
+from icemargin import waveform  # noqa: E402
 from icemargin.waveform import WaveformError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -271,6 +272,78 @@ def plot_waveform(run, name, path):
         raise PlotError(f"plot_waves failed on {waves}")
 
 
+# read of word 1 and the write of its complement in readwrite, edges from the bench's first access
+DIAGRAM_EDGES_NS = (("read of word 1 (0xAA)", 167.0), ("write of 0x55 to word 1", 187.0))
+DIAGRAM_ROWS = (("CLK", "clk"), ("A D WE EN", None), ("PCH_N", "pch_n"), ("WLEN", "wlen"), ("WL0", "wl0"),
+                ("RWL", "rwl"), ("SAE", "sae"), ("WREN", "wren"), ("DL0", "dl0"), ("DLB0", "dlb0"), ("Q0", "q0"))
+DIAGRAM_STEP_NS = 0.1
+DIAGRAM_LEAD = 2
+DIAGRAM_WIDTH = 38
+INPUT_CHANGE_NS = 0.5
+
+
+def trace(time, values, level, edge_ns):
+    """One character a step: low, high, and the edge between them."""
+    text = ""
+    previous = None
+    for index in range(DIAGRAM_WIDTH):
+        when = (edge_ns + (index - DIAGRAM_LEAD) * DIAGRAM_STEP_NS) * 1e-9
+        high = waveform.value_at(time, values, when) > level
+        if previous is None or high == previous:
+            text += "-" if high else "_"
+        else:
+            text += "/" if high else "\\"
+        previous = high
+    return text
+
+
+def timing_diagram(table, vdd, name):
+    """Text timing diagram of a read and a write, above or below VDD/2."""
+    time = table["time"]
+    if time[0] > DIAGRAM_EDGES_NS[0][1] * 1e-9 or time[-1] < (DIAGRAM_EDGES_NS[-1][1] + 4) * 1e-9:
+        raise PlotError("the readwrite waveform does not cover the traced cycles")
+    gap = "    "
+    label_width = max(len(label) for label, _ in DIAGRAM_ROWS) + 2
+    titles = " " * label_width + gap.join(f"{title:<{DIAGRAM_WIDTH}}" for title, _ in DIAGRAM_EDGES_NS)
+    scale = ""
+    for index in range(DIAGRAM_WIDTH):
+        offset = index - DIAGRAM_LEAD
+        scale += "|" if offset >= 0 and offset % 5 == 0 else " "
+    scale = list(scale)
+    for index in range(DIAGRAM_LEAD, DIAGRAM_WIDTH, 5):
+        label = f"{(index - DIAGRAM_LEAD) * DIAGRAM_STEP_NS:g}"
+        for position, character in enumerate(label):
+            if index + 1 + position < DIAGRAM_WIDTH and scale[index + 1 + position] == " ":
+                scale[index + 1 + position] = character
+    scale = "".join(scale)
+    lines = [f"readwrite at {WAVE_CORNER} (extracted array), {name}; 0.1 ns a character, high above VDD/2",
+             "", titles.rstrip(), (" " * label_width + gap.join(scale for _ in DIAGRAM_EDGES_NS)).rstrip()]
+    for label, vector in DIAGRAM_ROWS:
+        traces = []
+        for _, edge_ns in DIAGRAM_EDGES_NS:
+            if vector is None:
+                change = DIAGRAM_LEAD + round(INPUT_CHANGE_NS / DIAGRAM_STEP_NS)
+                traces.append("=" * change + "X" + "=" * (DIAGRAM_WIDTH - change - 1))
+            else:
+                if vector not in table:
+                    raise PlotError(f"the readwrite waveform has no {vector}")
+                traces.append(trace(time, table[vector], vdd / 2, edge_ns))
+        lines.append(f"{label:<{label_width}}" + gap.join(traces))
+    return "\n".join(lines) + "\n"
+
+
+def write_timing_diagram(run, name, path):
+    waves = Path(run) / "spec" / "readwrite" / WAVE_CORNER / "waves.txt"
+    try:
+        table = waveform.read_table(waves)
+    except WaveformError as error:
+        raise PlotError(f"readwrite waveform: {error}") from None
+    vdd = max(table["clk"])
+    text = timing_diagram(table, vdd, name)
+    Path(path).write_text(text)
+    print(f"wrote {path}", flush=True)
+
+
 def run_tree(run):
     """The project tree that made a run in its build/signoff/NAME folder."""
     run = Path(run).resolve()
@@ -361,8 +434,9 @@ def main(argv=None):
         print("reading trim logs", flush=True)
         plot_trim(trim_by_corner(run, corners), limits["split_mv"], name, doc / "trim_by_corner.png")
 
-        # read and write waveform
+        # read and write waveform, and its timing diagram
         plot_waveform(run, name, doc / "readwrite.png")
+        write_timing_diagram(run, name, doc / "readwrite_timing.txt")
 
         # drawn cell and array from the run's own tree
         gds = tree / ARRAY_GDS

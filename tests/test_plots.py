@@ -130,3 +130,45 @@ def test_array_gds_of_another_run_fails(tmp_path):
     gds.write_bytes(b"drawn again")
     with pytest.raises(plots.PlotError, match="not the GDS that the run simulated"):
         plots.check_array_gds(tmp_path, gds)
+
+
+def diagram_table(wlen_rise_ns):
+    """Every diagram signal low, with CLK rising at each edge and WLEN at the given offset."""
+    time = [index * 0.05e-9 for index in range(int(200e-9 / 0.05e-9))]
+    table = {"time": plots.np.array(time)}
+    for _, vector in plots.DIAGRAM_ROWS:
+        if vector:
+            table[vector] = plots.np.zeros(len(time))
+    for _, edge_ns in plots.DIAGRAM_EDGES_NS:
+        for index, when in enumerate(time):
+            if when >= edge_ns * 1e-9:
+                table["clk"][index] = 1.8
+            if edge_ns * 1e-9 + wlen_rise_ns * 1e-9 <= when < edge_ns * 1e-9 + 2e-9:
+                table["wlen"][index] = 1.8
+    return table
+
+
+def test_timing_diagram_places_edges():
+    text = plots.timing_diagram(diagram_table(1.0), 1.8, "a test run")
+    print(text)
+    rows = {line[:11].strip(): line[11:] for line in text.splitlines()[4:]}
+    read_trace = rows["WLEN"][:plots.DIAGRAM_WIDTH]
+    # The edge is at character 2 and each character is 0.1 ns, so WLEN rises at character 12 and falls at 22.
+    assert read_trace.index("/") == 12
+    assert read_trace.index("\\") == 22
+    assert rows["A D WE EN"].index("X") == 7
+    assert "a test run" in text.splitlines()[0]
+
+
+def test_timing_diagram_needs_both_cycles():
+    table = diagram_table(1.0)
+    short = {name: values[:3000] for name, values in table.items()}
+    with pytest.raises(plots.PlotError, match="does not cover"):
+        plots.timing_diagram(short, 1.8, "a test run")
+
+
+def test_timing_diagram_needs_every_signal():
+    table = diagram_table(1.0)
+    del table["sae"]
+    with pytest.raises(plots.PlotError, match="no sae"):
+        plots.timing_diagram(table, 1.8, "a test run")
