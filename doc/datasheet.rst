@@ -3,7 +3,7 @@ icemargin datasheet
 
 icemargin is a 256-bit single-port synchronous 6T SRAM macro on SKY130 (sky130A), made as the retention register file of a microcontroller. It holds 32 words of 8 bits in 16 rows and 16 columns behind a 2:1 column mux, and it runs one read or one write a cycle at up to 50 MHz. Each storage node of the cell is pulled down by two separate nfet_01v8 fingers, the planar form of the two-fin driver of FinFET 6T cells, so the cell ratio is 2 and the read static noise margin is wide. The blocks are hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 under ordinary logic rules. The control logic is SystemVerilog, synthesised onto sky130_fd_sc_hd.
 
-The array, with its replica column and dummy row, is drawn and extracted (capacitance only). Every macro bench simulates that extracted array, with the periphery and the control logic's cells as schematics with estimated wire loads. The cell margins and the sense offset come from block benches on the schematic. Each figure below names its source and its run:
+The array, with its replica column and dummy row, is drawn and extracted (capacitance only). Every macro bench simulates that extracted array with the routed control netlist, which carries each net's extracted capacitance, and with the rest of the periphery as schematics with estimated wire loads. The cell margins and the sense offset come from block benches on the schematic. Each figure below names its source and its run:
 
 .. list-table::
    :header-rows: 1
@@ -11,9 +11,9 @@ The array, with its replica column and dummy row, is drawn and extracted (capaci
    * - Run
      - What it is
    * - the CI run
-     - ``.ci/run`` in a clean clone at commit d2257c2 on 2026-12-25: ``signoff run`` on both configurations, whose sign-off took 174.1 CPU-minutes and 30.5 minutes of wall time on 8 cores
+     - ``.ci/run`` in a clean clone at commit 2bb1b95 on 2026-12-26: ``signoff run`` on both configurations, whose sign-off took 201.3 CPU-minutes and 38.9 minutes of wall time on 8 cores
    * - the crossing runs
-     - ``signoff sim`` of one block bench at one corner with ``--at temp=...`` and 100 samples, on the same decks and block netlists as the CI run (equal file checksums)
+     - ``signoff sim`` of one bench at one corner with ``--at``: the block benches with 100 samples on the decks and block netlists of the CI run at d2257c2 (equal file checksums, unchanged since), and readwrite on the tree of the CI run
    * - ``make cell``
      - the cell study, nominal devices on the schematic, no mismatch
    * - ``make gds``
@@ -69,10 +69,11 @@ An access starts on the rising edge of CLK when EN is high. A, D and WE are regi
 
 The diagram shows a read of word 1 (0xAA) and the write of 0x55 to the same word on the next access, traced from readwrite at tt_1v80_25 on the extracted array in the CI run by ``python3 -m icemargin.plots``. Each character is 0.1 ns, the scale gives the time after the clock edge, and a signal is drawn high above VDD/2. WL0 is the row that holds word 1, and DL0 and DLB0 are the data lines of bit 0. The testbench changes every input 0.5 ns after the edge (X).
 
-.. literalinclude:: readwrite_timing.txt
-   :lines: 3-
+.. include:: readwrite_timing.txt
+   :literal:
+   :start-line: 2
 
-Note that the write holds its wordline longer than the read, because it waits for LAST. Q0 falls to the stored 0 about 2.1 ns after the edge and holds through the write.
+Note that the write holds its wordline longer than the read, because it waits for LAST. CLK reaches VDD/2 about 0.2 ns after the source's edge, through the input buffer, and Q0 falls to the stored 0 about 2.4 ns after that and holds through the write.
 
 .. figure:: readwrite.png
 
@@ -177,18 +178,18 @@ The macro rows, from the CI run on the extracted array. Every macro bench runs t
      - 0
    * - Read access time, clock to data (ns)
      - at most 5 at ss_1v62_85
-     - 2.13
-     - 3.43
-     - 1.49
-     - 2.64
-     - 2.77
+     - 2.39
+     - 3.76
+     - 1.71
+     - 2.88
+     - 3.06
    * - Bitline split at sense enable, trimmed code (mV)
      - at least 90
-     - 1402
-     - 1216
-     - 1569
-     - 1304
-     - 1269
+     - 1418
+     - 1252
+     - 1595
+     - 1318
+     - 1276
    * - Trim code (stretch)
      - no limit
      - 0
@@ -210,8 +211,8 @@ Three rows hold at one corner only. From the CI run:
    * - Average supply current, 50 MHz, alternating read and write
      - at most 180 uA
      - tt_1v80_25
-     - 123.9 uA
-     - extracted array
+     - 138.6 uA
+     - extracted array, routed control netlist
    * - Array standby current, with the bitlines' leakage (stretch)
      - at most 100 nA
      - ff_1v98_m40 at 85 C
@@ -220,8 +221,8 @@ Three rows hold at one corner only. From the CI run:
    * - Model access time against the transistors
      - within 10%
      - tt_1v80_25
-     - no run yet
-     - model
+     - 0.83%
+     - model against the extracted array
 
 The supply current is taken over alternating writes and reads at 50 MHz, with the input drivers on their own supply. The standby current is the array supply (13.9 nA) and the bitline leakage through the access devices into the stored zeros (4.8 nA), fed by the precharge, averaged from 100 ns to 200 ns of a transient.
 
@@ -266,32 +267,32 @@ The smallest of each over readwrite, both checkerboards and supply_current in th
      - pch_off_to_wl
      - wl_off_to_pch
    * - tt_1v80_25
-     - 0.218
-     - 0.433
-     - 0.473
-     - 0.176
+     - 0.272
+     - 0.510
+     - 0.515
+     - 0.171
    * - ss_1v62_85
-     - 0.468
-     - 0.804
-     - 0.828
-     - 0.282
+     - 0.470
+     - 0.840
+     - 0.795
+     - 0.277
    * - ff_1v98_m40
-     - 0.122
-     - 0.303
-     - 0.345
-     - 0.119
+     - 0.183
+     - 0.343
+     - 0.354
+     - 0.117
    * - sf_1v62_85
-     - 0.289
-     - 0.559
-     - 0.640
-     - 0.239
+     - 0.313
+     - 0.596
+     - 0.509
+     - 0.233
    * - fs_1v62_m40
-     - 0.396
-     - 0.655
+     - 0.442
+     - 0.711
      - 0.718
-     - 0.237
+     - 0.233
 
-These are measured on the synthesised control netlist. The routed netlist with its wire loads is not simulated yet.
+These are measured on the routed control netlist with its extracted wire loads. On the synthesised netlist, in the CI run at d2257c2, the smallest at ff_1v98_m40 were 0.122, 0.303, 0.345 and 0.119 ns.
 
 Cell margins and sense offset
 -----------------------------
@@ -465,38 +466,38 @@ readwrite, the macro bench that runs the trim search, every access type and a re
      - wl_off_to_pch (ns)
    * - sf, 1.62 V, -40 C
      - 0
-     - 1357.5
+     - 1359.6
      - 0
-     - 0.387
+     - 0.399
      - 0.714
-     - 0.751
-     - 0.330
+     - 0.729
+     - 0.322
    * - fs, 1.62 V, 85 C
      - 0
-     - 1151.3
+     - 1153.0
      - 0
-     - 0.457
-     - 0.733
-     - 0.774
-     - 0.207
+     - 0.418
+     - 0.702
+     - 0.746
+     - 0.201
    * - ss, 1.62 V, -40 C
      - 0
-     - 1353.8
+     - 1358.5
      - 0
-     - 0.528
-     - 0.881
-     - 0.960
-     - 0.359
+     - 0.503
+     - 0.864
+     - 0.917
+     - 0.352
    * - ff, 1.62 V, 85 C
      - 0
-     - 1325.9
+     - 1344.8
      - 0
-     - 0.317
-     - 0.551
-     - 0.595
-     - 0.178
+     - 0.289
+     - 0.537
+     - 0.541
+     - 0.172
 
-Every sample resolved and every row holds at the crossings. Two things differ from the corners. The write margin sigma at sf, -40 C is 54.9 mV against 41.5 to 42.2 mV at the corners, and its mean minus 4 sigma (478.5 mV) still lies far above the worst corner's. The sense offset sigma at ss, -40 C (5.58 mV) is the largest of all nine conditions, 0.03 mV above fs_1v62_m40. The smallest split of all, 1151.3 mV at fs, 85 C, is still more than twelve times the 90 mV limit.
+Every sample resolved and every row holds at the crossings. Two things differ from the corners. The write margin sigma at sf, -40 C is 54.9 mV against 41.5 to 42.2 mV at the corners, and its mean minus 4 sigma (478.5 mV) still lies far above the worst corner's. The sense offset sigma at ss, -40 C (5.58 mV) is the largest of all nine conditions, 0.03 mV above fs_1v62_m40. The smallest split of all, 1153.0 mV at fs, 85 C, is still more than twelve times the 90 mV limit.
 
 The macro has no resistor or capacitor of the kit. Its wire loads are the array's extracted capacitance, the routed control netlist's extracted net capacitance and the estimated wires of the periphery, none of which follows the corner's passives, so the crossing of passives against transistors moves nothing and was not run.
 
@@ -566,21 +567,100 @@ The array is drawn by ``layout/icemargin_array.py`` (``make gds``) under the kit
 Real-number model
 -----------------
 
-The real-number model is a SystemVerilog description of the macro by its equations: wordline delay, cell read current into the bitline capacitance, replica discharge, tap delay, amplifier resolution and output delay. It is the macro's timing view, and the logic bench runs the control logic around it. Its parameters are not typed in. The model bench fits them from block simulations at its own corner, picks the trim code as the macro benches do, runs the model, and then compares its access time with the extracted transistors on the reads of a checkerboard at tt_1v80_25. The row holds the model to the transistors within 10% at that corner.
+The real-number model (``model/icemargin_model.sv``) describes the macro by its equations, in SystemVerilog that Icarus Verilog runs. ``icemargin_model`` has the macro's ports and holds the synthesised control logic on the kit's functional cell models and ``icemargin_core_model``, which stands for the decoder, the array with its replica column and dummy row, the precharge, the columns, the sense amplifiers and the replica timing. The kit's functional models have no delay, so the control's own delays are applied between the two. ``model/README.md`` gives the equations.
 
-The model bench has not yet run in a sign-off run, so this section gives no fitted parameter and no error yet, and the pending list carries the row.
+Every parameter is fitted from block simulations at the bench's own corner, and none is typed in. The model bench (``make model``) runs four short ngspice decks through the kit's models and the netlists that the sign-off supplies, writes the parameters, picks the trim code as every macro bench does, reads all 32 words of the checkerboard on the model and then on the transistors with the extracted array, and compares the access time of every bit that changes, from CLK at 50% to Q at 50%. It prints the worst absolute difference. The committed ``model/icemargin_model_params.svh`` is the fit at tt_1v80_25.
 
-Control logic verification
---------------------------
+.. list-table::
+   :header-rows: 1
 
-The control logic is checked three ways. A self-checking logic bench runs it around the real-number model, releases RST_N at a clock edge, and checks that the third rising edge after release performs an access. A reset test in Icarus holds the control logic's outputs to the RST_N entry of the port table and fails on any unknown output. One short script takes the synthesised logic through the kit's stock OpenROAD flow, which must route with no violation and show no negative setup or hold slack at the slow and fast corners with a 5% derate. A planted fault, a control register that ignores EN or clears on the wrong signal, must be caught by the logic bench.
+   * - Deck
+     - Circuit
+     - Parameters at tt_1v80_25
+   * - model_control
+     - the routed control netlist, with the periphery as its load and RBL driven
+     - CLK to WLEN 1.030 ns, CLK to PCH_N 0.642 ns, CLK to RA and SEL 0.604 ns, CLK to WD 0.510 ns, TAP to SAE 0.241 ns, TAP to WLEN fall 0.498 ns
+   * - model_core
+     - decoder, extracted array, precharge, columns, replica and amplifiers, driven as the control drives them
+     - WLEN to wordline 0.316 ns (column 0) and 0.326 ns (column 15), WLEN to RWL 0.340 ns, bitline and data-line capacitance 91.5 fF, 2 replica cells into 32.2 fF, detector at 0.685 V plus 0.061 ns, taps 0.171, 0.247, 0.319, 0.392, 0.464, 0.535, 0.608, 0.679 ns for codes 0 to 7, write time 0.146 ns
+   * - model_cell
+     - one cell cut from the extracted array, both bitlines held at VDD
+     - read current 140.2 uA
+   * - model_sense
+     - 16 amplifiers, one a split and data value
+     - SAE to Q 0.372 ns (falling) and 0.375 ns (rising) at a 1.79 V split, regeneration time constant 37.9 ps
 
-None of these has run in a sign-off run yet, so this section gives no figure, and the pending list carries their rows. Until the routed control netlist with its wire loads is simulated, the separations under Access sequence are measured on the synthesised netlist only.
+In the CI run, at tt_1v80_25 with code 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - Worst access time, model
+     -
+     - 2.371 ns
+   * - Worst access time, extracted array with the routed control netlist
+     -
+     - 2.390 ns
+   * - Worst error over the 128 bits that change
+     - at most 10%
+     - 0.83%
+   * - Bench CPU (fit, trim search, model and transistor reads)
+     -
+     - 8.0 CPU-minutes
+
+The model is faster than the transistors on every bit, by 0.35% to 0.83%. The planted sense-latch fault (latch pair at minimum size) moves the fitted regeneration time constant from 37.9 to 47.4 ps, in a run of the fit decks alone at tt_1v80_25 on a copy with the fault applied, while the model's access time moves by only 6 ps, because the split at SAE is about 0.9 V.
+
+Control logic
+-------------
+
+The control logic (``rtl/icemargin_control.sv``) is synthesised onto sky130_fd_sc_hd with Yosys and placed and routed by the kit's stock OpenROAD flow (``make control``, ``flow/``), which places exactly the synthesised netlist. The cells that set the access sequence (the WLEN delay chain, the sequencing gates and the select register with its drivers) are kept as synthesised, the ports get no buffers, and the clock tree has three clkbuf_8 and no dummy load. Hold repair adds 16 dlygate4sd3_1 cells: 15 on the inputs A, D, WE and EN, because the inputs may change 0.5 ns after the edge at the pins while the clock reaches the registers through the tree, and one between the reset synchroniser and the access clear, for the access register's removal check. The routed netlist, with each net's extracted capacitance, is what every macro bench simulates. The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with every cell and wire derated by 5%. TAP, LAST and RWL are self-timed returns and the outputs drive analog blocks, so their timing is the access sequence above, measured on transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - Worst setup slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - 8.892 ns
+   * - Worst hold slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - 0.114 ns
+   * - Detailed-route violations
+     - 0
+     - 0
+   * - Cells, with the clock tree and hold buffers
+     -
+     - 47
+
+The logic bench (logic_bench) is a self-checking Icarus testbench of the synthesised netlist, on the kit's functional cell models, around the real-number model with its committed parameters. It writes and reads every word, offers WE with EN low, writes and reads neighbouring words back to back, asserts RST_N in the middle of a read and of a write and then checks every other word, releases RST_N 1 ps after, 1 ps before and exactly at a rising edge of CLK and checks that the first two edges after release are ignored and the third performs its access, and runs 400 random cycles from a fixed seed against a reference memory. Q is checked 5 ns after every edge and again just before the next, and every cycle counts its WLEN pulses.
+
+The reset test (logic_reset) starts the same netlist from power-up with every register and input unknown, asserts RST_N, and samples every output each 0.25 ns against the port table's RST_N entry: WLEN and WREN low at once, PCH_N and SAE low once RWL and TAP have fallen, RA, WD, SEL and SEL_N known from the first rising edge of CLK, and Q known from the first read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Limit
+     - Result in the CI run
+   * - logic_bench, failures
+     - 0
+     - 0 over 320 read checks and 828 hold checks
+   * - logic_reset, unknown outputs
+     - 0
+     - 0 over 1040 samples
+   * - fault_logic (the access register loads 1 in place of EN), caught by logic_bench
+     - caught
+     - caught, 303 failures
 
 Simulation cost
 ---------------
 
-Each macro bench runs its trim search and then its main run, one ngspice process at a time, on one thread, so its wall time is its CPU time. The table gives the minutes of each macro bench in the CI run, where ``.ci/run`` ran six benches at once on an 8-core machine with 23 GB. A macro run holds 2.9 GB at its peak.
+Each macro bench runs its trim search and then its main run, one ngspice process at a time, on one thread, so its wall time is its CPU time. The table gives the minutes of each macro bench in the CI run, from the times of its run folder's files, where ``.ci/run`` ran six benches at once on an 8-core machine with 23 GB. The model bench took 8.0 CPU-minutes at tt_1v80_25 and the logic flow 1.0. A macro run holds 2.9 GB at its peak.
 
 .. list-table::
    :header-rows: 1
@@ -592,37 +672,37 @@ Each macro bench runs its trim search and then its main run, one ngspice process
      - sf_1v62_85
      - fs_1v62_m40
    * - trim
-     - 0.5
+     - 0.6
+     - 0.6
+     - 0.7
      - 0.5
      - 0.6
-     - 0.5
-     - 0.5
    * - readwrite
-     - 4.5
-     - 4.3
-     - 5.9
+     - 5.2
+     - 5.1
+     - 6.4
      - 4.9
-     - 4.9
+     - 5.6
    * - checkerboard
-     - 11.5
-     - 11.0
-     - 13.5
-     - 11.4
-     - 12.4
+     - 12.8
+     - 12.1
+     - 16.2
+     - 11.7
+     - 14.0
    * - checkerboard_inverse
-     - 11.6
-     - 11.4
-     - 13.7
-     - 11.6
-     - 12.7
+     - 12.6
+     - 12.4
+     - 16.1
+     - 12.1
+     - 13.8
    * - supply_current
-     - 2.3
+     - 2.4
      -
      -
      -
      -
 
-The block benches are far cheaper. Each crossing run took, in CPU-seconds for 100 samples on one thread (user and system time of the whole ``signoff sim``):
+readwrite took 4.9 CPU-minutes at ff, 1.62 V, 85 C, 5.0 at fs, 85 C, 6.6 at sf, -40 C and 6.0 at ss, -40 C, four runs at once. The block benches are far cheaper. Each crossing run took, in CPU-seconds for 100 samples on one thread (user and system time of the whole ``signoff sim``):
 
 .. list-table::
    :header-rows: 1
@@ -648,9 +728,9 @@ The block benches are far cheaper. Each crossing run took, in CPU-seconds for 10
      - 71.3
      - 73.2
 
-``.ci/run`` reads the shell's own account of its children's CPU time before and after the sign-off. The whole sign-off (both configurations, with the block benches at 100 samples, the planted faults, DRC, LVS and extraction) took 174.1 CPU-minutes and 30.5 minutes of wall time in the CI run, so a 2-core machine needs about 90 minutes for it within CI's 120. The first clean-clone run of the drawn array, before the sense offset bench capped its time step, took 216.8 CPU-minutes, and the first circuit's sign-off took about 260.
+``.ci/run`` reads the shell's own account of its children's CPU time before and after the sign-off. The whole sign-off (both configurations, with the block benches at 100 samples, the model bench, the logic benches and flow, the planted faults, DRC, LVS and extraction) took 201.3 CPU-minutes and 38.9 minutes of wall time in the CI run. That is 1.3 CPU-minutes over the 200 that a 2-core machine can spend within CI's 120 minutes with room for the build, so the budget is not met. The CI run at ddad322, before the macro benches' tolerances were loosened, took 259.0 CPU-minutes. The routed control netlist costs each macro run about 30% more time than the synthesised one (design notes, "Routed control netlist costs macro run time"), and the CI run at d2257c2 on the synthesised netlist took 174.1.
 
-The macro benches cap the time step at 2 ns and let ngspice bypass devices whose voltages have not moved (design notes, "Macro runs over the CPU budget of a two-core machine"). Every figure of the macro benches was the same to the printed digit in both clean-clone runs of the drawn array.
+The macro benches cap the time step at 2 ns and let ngspice bypass devices whose voltages have not moved (design notes, "Macro runs over the CPU budget of a two-core machine"). The tolerances set in the macro benches moved the figures as the design notes record ("Routed control netlist costs macro run time").
 
 Plots
 -----

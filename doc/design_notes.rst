@@ -121,4 +121,4 @@ RBL falls at about 8.7 V/ns at tt_1v80_25, so RBL taken when the detector's outp
 Routed control netlist costs macro run time
 -------------------------------------------
 
-With the routed control netlist in place of the synthesised one, readwrite at tt_1v80_25 took 4,137 time points against 3,292 and about 30% more CPU (420 s against 318 s, two runs at once). Most of the added points fall on the clock edges, where the clock tree's three buffers now switch in turn. Runs with parts of the routed netlist taken out put about 48 s of the difference on the clock tree, 20 s on the 16 hold buffers, 20 s on the net capacitances and 9 s on the tree's dummy load. All but the dummy load belong to the design, and the flow no longer places the dummy load. Raising reltol to 2e-3 cut 24% but moved pch_off_to_wl_ns by 105 ps, and trtol=10 cut 12% but moved it by 22 ps, so neither was kept.
+With the routed control netlist in place of the synthesised one, readwrite at tt_1v80_25 took 4,137 time points against 3,292 and about 30% more CPU (420 s against 318 s, two runs at once). Most of the added points fall in the first nanosecond after each clock edge. Runs with parts of the routed netlist taken out put about 48 s of the difference on the clock tree, 20 s on the 16 hold buffers, 20 s on the net capacitances and 9 s on the tree's dummy load. All but the dummy load belong to the design, and the flow no longer places the dummy load. With the routed netlist the sign-off took 259.0 CPU-minutes in a clean-clone run of the CI script, against the 200 that a two-core machine allows. The macro benches now set trtol=10, vntol=1e-4 and abstol=1e-11. On readwrite at tt_1v80_25, five runs at once, that cut 383 s to 316 s, with the split within 0.1 mV and the four separations within 8 ps of the default. A run with reltol=1e-4 put the split 8 mV lower and every separation within 26 ps of both. The whole sign-off then took 201.3 CPU-minutes in the CI run at 2bb1b95, still 1.3 over the budget. Against the CI run at ddad322 with the default tolerances, every access time moved by at most 31 ps, every split by at most 11 mV, settle_to_wlen_ns by at most 55 ps, settle_to_wren_ns by 42 ps and wl_off_to_pch_ns by 8 ps, but pch_off_to_wl_ns, the smallest over the macro benches, fell by up to 175 ps (0.684 to 0.509 ns at sf_1v62_85, in a checkerboard). That is far more than readwrite at tt_1v80_25 showed, so the tolerances are not yet shown to hold that figure, although its smallest value (0.354 ns at ff_1v98_m40) stays seven times its floor. reltol=2e-3 cut 23% but moved pch_off_to_wl_ns by 67 ps, reltol=1.5e-3 with the same floors cut 16% and moved it by 36 ps, and trtol=14 with the same floors cut 26% and moved it by 71 ps, so none of these was kept.

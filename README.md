@@ -1,6 +1,6 @@
 # icemargin
 
-icemargin is a 256-bit single-port synchronous 6T SRAM macro on SKY130 (sky130A), built as the retention register file of a microcontroller. It holds 32 words of 8 bits in 16 rows and 16 columns behind a 2:1 column mux, and runs one read or write a cycle at up to 50 MHz from 1.62 V to 1.98 V and from -40 C to 85 C. Each storage node of its cell is pulled down by two separate nfet_01v8 fingers, the planar form of the two-fin driver of FinFET 6T cells, which gives a cell ratio of 2 and with it a wide read static noise margin. The macro is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 under ordinary logic rules, with its control logic in SystemVerilog synthesised onto sky130_fd_sc_hd. The array with its replica column and dummy row is drawn by a short klayout.db script under the same rules, and every macro bench simulates its extracted netlist.
+icemargin is a 256-bit single-port synchronous 6T SRAM macro on SKY130 (sky130A), built as the retention register file of a microcontroller. It holds 32 words of 8 bits in 16 rows and 16 columns behind a 2:1 column mux, and runs one read or write a cycle at up to 50 MHz from 1.62 V to 1.98 V and from -40 C to 85 C. Each storage node of its cell is pulled down by two separate nfet_01v8 fingers, the planar form of the two-fin driver of FinFET 6T cells, which gives a cell ratio of 2 and with it a wide read static noise margin. The macro is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 under ordinary logic rules, with its control logic in SystemVerilog, synthesised onto sky130_fd_sc_hd and placed and routed by the kit's stock OpenROAD flow. The array with its replica column and dummy row is drawn by a short klayout.db script under the same rules, and every macro bench simulates its extracted netlist with the routed control netlist and its extracted wire loads. A real-number SystemVerilog model of the macro, fitted from block simulations, is its timing view and carries the control logic's self-checking bench.
 
 ```
      CLK RST_N EN WE A[4:0] D[7:0]                         TRIM[2:0]
@@ -29,24 +29,30 @@ icemargin is a 256-bit single-port synchronous 6T SRAM macro on SKY130 (sky130A)
 
 ## Results
 
-The array is drawn and extracted (capacitance only), and every macro figure below is from the extracted array, with the periphery and the control logic's cells as schematics with estimated wire loads. The cell margins and the sense offset are from the schematic. Every figure comes from the CI script (`.ci/run`, which runs `signoff run` on each configuration in signoff/) in a clean clone on 2026-12-25. That run took 30.5 minutes of wall time on 8 cores, and its sign-off 174.1 CPU-minutes summed over every run.
+The array is drawn and extracted (capacitance only), and every macro figure below is from the extracted array with the routed control netlist and its extracted wire loads, and the rest of the periphery as schematics with estimated wire loads. The cell margins and the sense offset are from the schematic. Every figure comes from the CI script (`.ci/run`, which runs `signoff run` on each configuration in signoff/) in a clean clone of commit 2bb1b95 on 2026-12-26. That run took 41 minutes of wall time on 8 cores, and its sign-off 201.3 CPU-minutes summed over every run. Both configurations end in SIGNOFF PASS.
 
 | Figure | Specification | Result | Corner | Source |
 |---|---|---|---|---|
 | Read SNM, mean minus 4 sigma | at least 60 mV, worst corner | 142.2 mV | sf_1v62_85 (worst) | schematic, 100 samples |
 | Write margin (bitline trip), mean minus 4 sigma | at least 150 mV, worst corner | 304.6 mV | fs_1v62_m40 (worst) | schematic, 100 samples |
 | Sense amplifier offset sigma, untrimmed | at most 12 mV | 5.55 mV | fs_1v62_m40 (worst) | schematic, 100 samples |
-| Bitline split at sense enable, trimmed code | at least 90 mV, every corner | 1216 mV at code 0 | ss_1v62_85 (worst) | extracted array |
+| Bitline split at sense enable, trimmed code | at least 90 mV, every corner | 1252 mV at code 0 | ss_1v62_85 (worst) | extracted array |
 | Checkerboard and inverse, 32 words at 50 MHz | zero bit errors, every corner | 0 | every corner | extracted array |
 | Write and read sequence (readwrite) | zero bit errors, every corner | 0 | every corner | extracted array |
-| Read access time, clock to data | at most 5 ns at ss_1v62_85 | 3.43 ns | ss_1v62_85 | extracted array |
-| Average supply current, 50 MHz, alternating read and write | at most 180 uA at typical | 123.9 uA | tt_1v80_25 | extracted array |
+| Read access time, clock to data | at most 5 ns at ss_1v62_85 | 3.76 ns | ss_1v62_85 | extracted array |
+| Average supply current, 50 MHz, alternating read and write | at most 180 uA at typical | 138.6 uA | tt_1v80_25 | extracted array |
 | Array standby current, with the bitlines' leakage (stretch) | at most 100 nA | 18.7 nA | ff_1v98_m40 at 85 C | extracted array |
 | Read SNM, mean minus 5 sigma (stretch) | at least 60 mV | 118.4 mV | sf_1v62_85 (worst) | schematic, 100 samples |
 | Array area | at most 5,000 um2 (the plan's budget) | 3,233.6 um2 | | drawn layout |
-| Model access time against the transistors | within 10% at typical | not built yet | | |
+| Model access time against the transistors | within 10% at typical | 0.83% (2.371 ns against 2.390 ns) | tt_1v80_25 | model against the extracted array |
+| Logic bench around the model, failures | 0 | 0 | | gate-level netlist in Icarus |
+| Reset test, unknown outputs | 0 | 0 | | gate-level netlist in Icarus |
+| Control logic setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 8.892 ns and 0.114 ns | ss 100 C 1.60 V, ff -40 C 1.95 V Liberty | routed, stock OpenROAD flow |
+| Control logic detailed-route violations | 0 | 0 | | routed, stock OpenROAD flow |
 
-signoff labels the macro rows "met on the schematic", because the periphery in those runs is still schematic. The datasheet (doc/datasheet.rst) has every corner.
+The sense offset sigma is 5.58 mV at the crossing of ss, 1.62 V and -40 C, outside CI (datasheet). The sign-off took 201.3 CPU-minutes, 1.3 over the 200 budget of a 2-core CI machine (datasheet, Simulation cost).
+
+signoff labels the macro rows "met on the schematic", because the periphery apart from the array and the control logic is schematic. The datasheet (doc/datasheet.rst) has every corner, the range crossings, the model's fitted parameters and the cost of each bench.
 
 ## The bit cell
 
