@@ -10,7 +10,7 @@ vwl wl_drive 0 {vdd}
 rwl wl_drive wl 100
 
 * cell under test
-xdut bl blb wl vdd 0 icemargin_cell
+xdut bl blb wl vdd 0 0 icemargin_cell
 
 * forcing sources on the storage nodes
 * The forcing resistors reach the nodes inside the one instance, so both curves see the same mismatch draw.

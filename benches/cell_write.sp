@@ -14,7 +14,7 @@ vblb blb_drive 0 pwl(0 {vdd} 2.6u {vdd} '2.6u+vdd/0.9e6' 0 4.7u 0)
 rblb blb_drive blb 100
 
 * cell under test
-xdut bl blb wl vdd 0 icemargin_cell
+xdut bl blb wl vdd 0 0 icemargin_cell
 .ic v(xdut.q)={vdd} v(xdut.qb)=0
 
 .csparam half={vdd/2}

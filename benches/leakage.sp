@@ -54,7 +54,7 @@ xpre_rbl rbl pch_n vdd_periph vdd_periph sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 a
 xdut bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ rwl rbl vdd_array 0 icemargin_array
++ rwl rbl vdd_array 0 0 icemargin_array
 
 * checkerboard, (row + column) mod 2 in q
 * A symmetric cell left to the operating point sits at its trip point and draws crowbar current, so every

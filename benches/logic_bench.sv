@@ -18,13 +18,14 @@ module logic_bench;
     logic       RST_N;
     logic       EN;
     logic       WE;
+    logic       SLEEP = 1'b0;
     logic [4:0] A;
     logic [7:0] D;
     logic [2:0] TRIM;
     wire  [7:0] Q;
 
     icemargin_model dut (
-        .CLK(CLK), .RST_N(RST_N), .EN(EN), .WE(WE), .A(A), .D(D), .TRIM(TRIM), .Q(Q)
+        .CLK(CLK), .RST_N(RST_N), .EN(EN), .WE(WE), .SLEEP(SLEEP), .A(A), .D(D), .TRIM(TRIM), .Q(Q)
     );
 
     // reference memory and the word Q must hold
@@ -40,10 +41,12 @@ module logic_bench;
     integer wlen_rises = 0;
     integer random_state = SEED;
 
-    // clock
+    // clock, which a case may stop
+    bit clock_stopped = 0;
     initial begin
         #(FIRST_EDGE);
         forever begin
+            if (clock_stopped) wait (!clock_stopped);
             CLK = 1'b1;
             #(PERIOD / 2);
             CLK = 1'b0;
@@ -146,6 +149,43 @@ module logic_bench;
         $display("case: %s", why);
         for (int word = 0; word < 32; word++)
             if (known[word]) access(READ, word, 8'h00);
+    endtask
+
+    // asleep: no wordline, precharge off, the footer's switch open
+    task automatic check_asleep(input string label);
+        if (dut.control.SLEEP_N !== 1'b0) fail($sformatf("%s: SLEEP_N is %b while asleep", label, dut.control.SLEEP_N));
+        if (dut.control.PCH_N !== 1'b1) fail($sformatf("%s: PCH_N is %b while asleep", label, dut.control.PCH_N));
+        if (dut.control.WLEN !== 1'b0) fail($sformatf("%s: WLEN is %b while asleep", label, dut.control.WLEN));
+    endtask
+
+    task automatic check_awake(input string label);
+        if (dut.control.SLEEP_N !== 1'b1) fail($sformatf("%s: SLEEP_N is %b while awake", label, dut.control.SLEEP_N));
+    endtask
+
+    // One cycle with SLEEP high: the offered access is ignored and the macro sleeps from this edge.
+    task automatic sleeping(input kind_t kind, input logic [4:0] word, input logic [7:0] data);
+        SLEEP = 1'b1;
+        access(kind, word, data, 0);
+        check_asleep($sformatf("%s of word %0d offered asleep", kind_name(kind), word));
+    endtask
+
+    // Stop the clock after an edge, hold it for the given time, and restart it with an edge
+    // that takes the inputs then set; returns 0.5 ns after that edge.
+    task automatic stop_clock(input realtime hold, input bit sleep_at_restart,
+                              input kind_t kind, input logic [4:0] word, input logic [7:0] data);
+        integer rises;
+        clock_stopped = 1;
+        #(PERIOD - LATE_INPUT + hold);
+        check_asleep("clock stopped");
+        rises = wlen_rises;
+        SLEEP = sleep_at_restart;
+        drive(kind, word, data);
+        #(5.0);
+        clock_stopped = 0;
+        #(LATE_INPUT);
+        if (wlen_rises != rises) fail("an access started on the edge that restarted the clock");
+        if (sleep_at_restart) check_asleep("clock restarted asleep");
+        else check_awake("woken by the restarted clock");
     endtask
 
     function automatic integer random_below(input integer limit);
@@ -269,6 +309,76 @@ module logic_bench;
         access(READ, 5'd19, 8'h00);
         access(READ, 5'd17, 8'h00);
         access(READ, 5'd18, 8'h00);
+
+        // sleep entered right after a write and a read, with accesses offered while asleep
+        case_name = "sleep after an access";
+        $display("case: %s", case_name);
+        access(WRITE, 5'd28, 8'h3A);
+        access(READ, 5'd28, 8'h00);
+        sleeping(WRITE, 5'd28, 8'hC5);
+        sleeping(READ, 5'd29, 8'h00);
+        sleeping(IDLE, 5'd28, 8'h01);
+        sleeping(WRITE, 5'd3, 8'h00);
+
+        // clock stopped for 2 us in sleep, then woken with a write offered on the waking edge
+        case_name = "clock stopped in sleep, then wake";
+        $display("case: %s", case_name);
+        stop_clock(2000.0, 0, WRITE, 5'd28, 8'hC5);
+        access(READ, 5'd28, 8'h00);
+        access(READ, 5'd3, 8'h00);
+        access(WRITE, 5'd29, 8'h96);
+        access(READ, 5'd29, 8'h00);
+
+        // wake with an access on the very next edge
+        case_name = "wake with an access on the next edge";
+        $display("case: %s", case_name);
+        sleeping(READ, 5'd6, 8'h00);
+        sleeping(WRITE, 5'd6, 8'hFF);
+        SLEEP = 1'b0;
+        access(WRITE, 5'd6, 8'h81, 0);
+        check_awake("waking edge");
+        access(WRITE, 5'd6, 8'h18);
+        access(READ, 5'd6, 8'h00);
+
+        // reset while asleep, released just before an edge with the clock running and then
+        // with it stopped; the edge after release and the next are ignored, and data stays
+        case_name = "reset during sleep";
+        $display("case: %s", case_name);
+        sleeping(IDLE, 5'd0, 8'h00);
+        sleeping(WRITE, 5'd6, 8'h00);
+        RST_N = 1'b0;
+        #(1.0);
+        check_awake("RST_N low in sleep");
+        SLEEP = 1'b0;
+        #(PERIOD - LATE_INPUT - 1.0 - 0.1 - 3.0);
+        RST_N = 1'b1;
+        #(3.1 + LATE_INPUT);
+        access(WRITE, 5'd7, 8'h00, 0);
+        access(READ, 5'd6, 8'h00);
+        sleeping(IDLE, 5'd0, 8'h00);
+        clock_stopped = 1;
+        #(PERIOD - LATE_INPUT + 200.0);
+        RST_N = 1'b0;
+        #(1.0);
+        check_awake("RST_N low in sleep with the clock stopped");
+        SLEEP = 1'b0;
+        #(100.0);
+        RST_N = 1'b1;
+        drive(IDLE, 5'd0, 8'h00);
+        #(5.0);
+        clock_stopped = 0;
+        #(LATE_INPUT);
+        access(WRITE, 5'd7, 8'h00, 0);
+        read_all("every word after resets in sleep");
+
+        // sleep entered in the middle of random traffic later still finds every word
+        case_name = "sleep between writes";
+        $display("case: %s", case_name);
+        access(WRITE, 5'd30, 8'h5C);
+        sleeping(READ, 5'd30, 8'h00);
+        SLEEP = 1'b0;
+        access(READ, 5'd30, 8'h00, 0);
+        access(READ, 5'd30, 8'h00);
 
         // random traffic against the reference
         case_name = "random traffic";

@@ -13,13 +13,14 @@ module logic_reset;
     logic       RST_N;
     logic       EN;
     logic       WE;
+    logic       SLEEP;
     logic [4:0] A;
     logic [7:0] D;
     logic [2:0] TRIM;
     wire  [7:0] Q;
 
     icemargin_model dut (
-        .CLK(CLK), .RST_N(RST_N), .EN(EN), .WE(WE), .A(A), .D(D), .TRIM(TRIM), .Q(Q)
+        .CLK(CLK), .RST_N(RST_N), .EN(EN), .WE(WE), .SLEEP(SLEEP), .A(A), .D(D), .TRIM(TRIM), .Q(Q)
     );
 
     // times at which each rule of the RST_N row comes into force
@@ -68,9 +69,11 @@ module logic_reset;
             if (RST_N === 1'b0) begin
                 check_bit("WLEN", dut.control.WLEN, "RST_N is low", 1'b1);
                 check_bit("WREN", dut.control.WREN, "RST_N is low", 1'b1);
+                check_bit("SLEEP_N", dut.control.SLEEP_N, "RST_N is low", 1'b0);
+                if (dut.control.SLEEP_N === 1'b0) wrong("SLEEP_N", "RST_N is low", dut.control.SLEEP_N);
                 if (returns_low) begin
                     check_bit("PCH_N", dut.control.PCH_N, "RST_N is low and RWL and TAP have fallen", 1'b1);
-                    check_bit("SAE", dut.control.SAE, "RST_N is low and RWL and TAP have fallen", 1'b1);
+                    check_bit("SAE", dut.sae, "RST_N is low and RWL and TAP have fallen", 1'b1);
                 end
             end
             if (clocked) begin
@@ -78,6 +81,8 @@ module logic_reset;
                 check_bus("WD", dut.control.WD, 8, 0, "after the first rising edge of CLK");
                 check_bit("SEL", dut.control.SEL, "after the first rising edge of CLK", 1'b0);
                 check_bit("SEL_N", dut.control.SEL_N, "after the first rising edge of CLK", 1'b0);
+                check_bit("READ", dut.control.READ, "after the first rising edge of CLK", 1'b0);
+                check_bit("SLEEP_N", dut.control.SLEEP_N, "after the first rising edge of CLK", 1'b0);
             end
             if (read_done) check_bus("Q", Q, 8, 0, "after the first read");
             #(SAMPLE);
@@ -98,7 +103,7 @@ module logic_reset;
 
     // power-up, reset and the first accesses
     initial begin
-        {CLK, RST_N, EN, WE, A, D, TRIM} = 'x;
+        {CLK, RST_N, EN, WE, SLEEP, A, D, TRIM} = 'x;
         $display("power-up with every input unknown");
 
         // assert reset with everything else unknown
@@ -109,6 +114,7 @@ module logic_reset;
         // offer a write through reset, which must not start
         #(1.0);
         TRIM = 3'd0;
+        SLEEP = 1'b1;
         EN = 1'b1;
         WE = 1'b1;
         A = 5'd21;
@@ -119,6 +125,7 @@ module logic_reset;
 
         // release between edges at 75 ns; the edges at 90 and 110 ns are ignored
         #(72.0);
+        SLEEP = 1'b0;
         RST_N = 1'b1;
         $display("RST_N released at %.2f ns", $realtime);
 
@@ -140,12 +147,14 @@ module logic_reset;
         read_done = 1'b1;
         $display("first read done at %.2f ns, Q = %h", $realtime, Q);
 
-        // assert reset again while idle, with data known
+        // assert reset again while asleep, with data known
+        SLEEP = 1'b1;
         @(posedge CLK);
         #(5.0);
         RST_N = 1'b0;
-        $display("RST_N asserted at %.2f ns", $realtime);
+        $display("RST_N asserted asleep at %.2f ns", $realtime);
         #(30.0);
+        SLEEP = 1'b0;
         RST_N = 1'b1;
         $display("RST_N released at %.2f ns", $realtime);
     end

@@ -20,7 +20,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 # The readwrite bench changes A, D, WE and EN 0.5 ns after an edge, and the
 # checkerboards half a cycle ahead of the next one, so they arrive between
 # 0.5 ns and 10 ns after the launching edge.
-set registered_inputs [get_ports {A[*] D[*] WE EN}]
+set registered_inputs [get_ports {A[*] D[*] WE EN SLEEP}]
 set_input_delay -max 10.0 -clock clk $registered_inputs
 set_input_delay -min 0.5 -clock clk $registered_inputs
 
@@ -31,7 +31,7 @@ set_false_path -from [get_ports RST_N]
 
 # self-timed returns
 # TAP, LAST and RWL come back from the replica chain and the dummy row with no
-# relation to CLK. They clear the access register and gate SAE and PCH_N, and
+# relation to CLK. They clear the access register and gate WLEN and PCH_N, and
 # their ordering is held by the separations that the macro benches measure on
 # transistors at every corner.
 set_false_path -from [get_ports {TAP LAST RWL}]
@@ -55,6 +55,7 @@ set_load 0.020 [get_ports {RA[*]}]
 set_load 0.010 [get_ports {WD[*]}]
 set_load 0.060 [get_ports {SEL SEL_N}]
 set_load 0.040 [get_ports WLEN]
-set_load 0.050 [get_ports SAE]
+set_load 0.010 [get_ports READ]
+set_load 0.150 [get_ports SLEEP_N]
 set_load 0.100 [get_ports WREN]
 set_load 0.070 [get_ports PCH_N]

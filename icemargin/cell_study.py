@@ -18,7 +18,7 @@ PLOT_FILE = ROOT / "doc" / "butterfly.png"
 WORST_CORNER = "sf_1v62_85"
 SHIFT_MV = 10.0
 SWEEP_STEP = 0.002
-PORT_NODES = {"bl": "bl", "blb": "blb", "wl": "wl", "vdd": "vdd", "vss": "0"}
+PORT_NODES = {"bl": "bl", "blb": "blb", "wl": "wl", "vdd": "vdd", "vssa": "0", "vss": "0"}
 ROLES = ["access_q", "access_qb", "pulldown_q", "pulldown_qb", "pullup_q", "pullup_qb"]
 ROLE_LABELS = {
     "access_q": "access, q side",
@@ -57,7 +57,7 @@ class Device:
             return f"pullup_{side}"
         if terminals & {"bl", "blb"}:
             return f"access_{side}"
-        if "vss" in terminals:
+        if terminals & {"vss", "vssa"}:
             return f"pulldown_{side}"
         raise StudyError(f"cannot tell the role of {self.name}")
 

@@ -8,14 +8,14 @@ import sys
 from pathlib import Path
 
 CONTROL_PORTS = (
-    ["CLK", "RST_N", "EN", "WE"]
+    ["CLK", "RST_N", "EN", "WE", "SLEEP"]
     + [f"A{i}" for i in range(5)]
     + [f"D{i}" for i in range(8)]
     + ["TAP", "LAST", "RWL"]
     + [f"RA{i}" for i in range(1, 5)]
     + ["SEL", "SEL_N"]
     + [f"WD{i}" for i in range(8)]
-    + ["WLEN", "PCH_N", "WREN", "SAE"]
+    + ["WLEN", "PCH_N", "WREN", "READ", "SLEEP_N"]
 )
 
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}

@@ -8,6 +8,9 @@ import numpy as np
 
 from icemargin import icarus
 from icemargin import macro_bench as macro
+from icemargin import macro_deck as deck_writer
+from icemargin import macro_score as scoring
+from icemargin import macro_stimulus as stimuli
 from icemargin import model_fit as fit
 from icemargin import waveform
 from icemargin.control_netlist import read_cell_library
@@ -34,14 +37,14 @@ def log(text):
 
 def bench_cells(run_dir):
     """Kit buffers and inverters that the fit decks use, less those the control netlist defines."""
-    defined = set(re.findall(r"^\.subckt\s+(\S+)", macro.CONTROL_NETLIST.read_text(), re.M | re.I))
-    library = read_cell_library(macro.KIT_CELLS)
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", deck_writer.CONTROL_NETLIST.read_text(), re.M | re.I))
+    library = read_cell_library(deck_writer.KIT_CELLS)
     text = ["* fit deck cells from the kit"]
     for name in KIT_BENCH_CELLS:
         if name in defined:
             raise ModelBenchError(f"{name} is defined in the control netlist too; the fit decks would clash")
         if name not in library:
-            raise ModelBenchError(f"{name} is missing from {macro.KIT_CELLS}")
+            raise ModelBenchError(f"{name} is missing from {deck_writer.KIT_CELLS}")
         text.append(library[name][1])
     path = run_dir / "fit_cells.spice"
     path.write_text("\n".join(text) + "\n")
@@ -50,7 +53,7 @@ def bench_cells(run_dir):
 
 def run_deck(run_dir, deck, names):
     before = cpu_seconds()
-    text = macro.run_ngspice(run_dir, deck)
+    text = deck_writer.run_ngspice(run_dir, deck)
     log(f"{deck.name} took {cpu_seconds() - before:.1f} CPU-s")
     return fit.read_measures(text, [name.lower() for name in names])
 
@@ -60,12 +63,12 @@ def fit_blocks(run_dir, vdd):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     cells = bench_cells(run_dir)
-    separator = macro.array_separator()
-    state = macro.ArrayState(checkerboard)
-    initial = [line.replace("xdut.", "") for line in macro.initial_conditions(state, vdd)]
+    separator = deck_writer.array_separator()
+    state = stimuli.ArrayState(checkerboard)
+    initial = [line.replace("xdut.", "") for line in deck_writer.initial_conditions(state, vdd)]
     netlist_text = Path(netlist).read_text(errors="replace")
     replica_cells = fit.count_replica_cells(netlist_text)
-    word_data = macro.checkerboard_word(fit.CORE_WORD)
+    word_data = stimuli.checkerboard_word(fit.CORE_WORD)
 
     # cell read current, at the read column of bit 0
     row, column = fit.CORE_WORD >> 1, fit.CORE_WORD & 1
@@ -84,7 +87,7 @@ def fit_blocks(run_dir, vdd):
     # control logic with its loads
     stimulus = control_stimulus(vdd)
     deck = run_dir / "model_control.sp"
-    names = fit.control_deck(deck, header, netlist, macro.CONTROL_NETLIST, cells, vdd, stimulus)
+    names = fit.control_deck(deck, header, netlist, deck_writer.CONTROL_NETLIST, cells, vdd, stimulus)
     values.update(fit.control_values(run_deck(run_dir, deck, names)))
     log(f"control fit: CLK to WLEN {values['CLOCK_TO_WLEN_NS']:.4f} ns, TAP to SAE {values['TAP_TO_SAE_NS']:.4f} ns")
 
@@ -104,17 +107,17 @@ def fit_blocks(run_dir, vdd):
 
 def control_stimulus(vdd):
     """PWL text of the control's input pins: reset, three edges, a read of word 31 and a write of its complement."""
-    stimulus = macro.Stimulus(vdd, 0)
+    stimulus = stimuli.Stimulus(vdd, 0)
     edges = [fit.READ_EDGE_NS * fit.NS, fit.WRITE_EDGE_NS * fit.NS]
-    stimulus.clock(list(macro.INIT_EDGES) + edges, fit.CONTROL_STOP_NS * fit.NS)
-    stimulus.set_level("RST_N", macro.RESET_RELEASE, 1)
+    stimulus.clock(list(stimuli.INIT_EDGES) + edges, fit.CONTROL_STOP_NS * fit.NS)
+    stimulus.set_level("RST_N", stimuli.RESET_RELEASE, 1)
     word = fit.CORE_WORD
-    cycles = [macro.Cycle("read", word), macro.Cycle("write", word, macro.checkerboard_word(word) ^ 0xFF)]
-    previous = macro.INIT_EDGES[-1]
+    cycles = [stimuli.Cycle("read", word), stimuli.Cycle("write", word, stimuli.checkerboard_word(word) ^ 0xFF)]
+    previous = stimuli.INIT_EDGES[-1]
     for edge, cycle in zip(edges, cycles):
-        macro.drive_inputs(stimulus, max(edge - macro.PERIOD / 2, previous + macro.LATE_INPUT), cycle)
+        stimuli.drive_inputs(stimulus, max(edge - stimuli.PERIOD / 2, previous + stimuli.LATE_INPUT), cycle)
         previous = edge
-    return {pin.lower(): stimulus.pwl(pin) for pin in macro.INPUTS}
+    return {pin.lower(): stimulus.pwl(pin) for pin in stimuli.INPUTS}
 
 
 # model in Icarus
@@ -122,7 +125,7 @@ def control_stimulus(vdd):
 def stimulus_events(stimulus):
     """Input changes in time order, as (seconds, pin, level)."""
     events = []
-    for pin in macro.INPUTS:
+    for pin in stimuli.INPUTS:
         for when, level in stimulus.points[pin]:
             events.append((when, pin, level))
     events.sort(key=lambda event: event[0])
@@ -156,8 +159,8 @@ def model_testbench(path, stimulus, state, stop):
         "    // stored pattern",
         "    initial begin",
     ]
-    for row in range(macro.ROWS):
-        bits = "".join(str(state.bits[(row, column)]) for column in reversed(range(macro.COLUMNS)))
+    for row in range(stimuli.ROWS):
+        bits = "".join(str(state.bits[(row, column)]) for column in reversed(range(stimuli.COLUMNS)))
         lines.append(f"        dut.core.cells[{row}] = 16'b{bits};")
     lines += ["    end", "", "    // inputs", "    initial begin",
               "        $display(\"parameter CELL_CURRENT_UA %.6g\", dut.core.CELL_CURRENT_UA);",
@@ -231,45 +234,46 @@ def run_model(run_dir, stimulus, state, stop, values, vdd):
 # the bench
 
 def read_cycles():
-    return [macro.Cycle("read", word) for word in range(32)]
+    return [stimuli.Cycle("read", word) for word in range(32)]
 
 
 def read_list(cycles, edges, state):
-    return [(edge, state.read(cycle.word), edge + macro.PERIOD) for edge, cycle in zip(edges, cycles)]
+    return [(edge, state.read(cycle.word), edge + stimuli.PERIOD) for edge, cycle in zip(edges, cycles)]
 
 
-def transistor_reads(run_dir, vdd, code):
-    state = macro.ArrayState(checkerboard)
+def transistor_reads(run_dir, vdd, corner, code):
+    state = stimuli.ArrayState(checkerboard)
     cycles = read_cycles()
-    table, text, edges = macro.simulate("model_reads", cycles, state, code, False, run_dir, vdd)
-    problems = macro.check_cells(macro.read_measures(text, "start"), "start", vdd)
+    table, text, edges = macro.simulate("model_reads", cycles, state, code, False, run_dir, vdd, corner)
+    problems = scoring.check_cells(deck_writer.read_measures(text, "start"), "start", vdd)
     if problems:
         raise ModelBenchError(f"{problems[0]} ({len(problems)} in all)")
-    errors, reads, _ = macro.score(table, text, cycles, edges, macro.ArrayState(checkerboard), vdd)
+    errors, reads, _ = scoring.score(table, deck_writer.read_measures(text, "end"), cycles, edges,
+                                    stimuli.ArrayState(checkerboard), vdd)
     if errors:
         raise ModelBenchError(f"the transistors read {len(errors)} wrong bits, first {errors[0]}")
     return waveform.access_times_ns(table, reads, vdd)
 
 
 def model_reads(run_dir, vdd, code, values):
-    state = macro.ArrayState(checkerboard)
+    state = stimuli.ArrayState(checkerboard)
     cycles = read_cycles()
-    edges = [macro.FIRST_ACCESS + macro.PERIOD * index for index in range(len(cycles))]
-    stop = edges[-1] + macro.PERIOD + 0.5e-9
+    edges = [stimuli.FIRST_ACCESS + stimuli.PERIOD * index for index in range(len(cycles))]
+    stop = edges[-1] + stimuli.PERIOD + 0.5e-9
 
     # same stimulus as the transistor run
-    stimulus = macro.Stimulus(vdd, code)
-    stimulus.clock(list(macro.INIT_EDGES) + edges, stop)
-    stimulus.set_level("RST_N", macro.RESET_RELEASE, 1)
-    previous = macro.INIT_EDGES[-1]
+    stimulus = stimuli.Stimulus(vdd, code)
+    stimulus.clock(list(stimuli.INIT_EDGES) + edges, stop)
+    stimulus.set_level("RST_N", stimuli.RESET_RELEASE, 1)
+    previous = stimuli.INIT_EDGES[-1]
     for edge, cycle in zip(edges, cycles):
-        macro.drive_inputs(stimulus, max(edge - macro.PERIOD / 2, previous + macro.LATE_INPUT), cycle)
+        stimuli.drive_inputs(stimulus, max(edge - stimuli.PERIOD / 2, previous + stimuli.LATE_INPUT), cycle)
         previous = edge
 
     table = run_model(run_dir, stimulus, state, stop, values, vdd)
     reads = read_list(cycles, edges, state)
-    checks = [(edge + macro.ACCESS_CHECK, word, f"read {index}") for index, (edge, word, _) in enumerate(reads)]
-    checks += [(end - macro.BEFORE_EDGE, word, f"read {index} before the next edge")
+    checks = [(edge + scoring.ACCESS_CHECK, word, f"read {index}") for index, (edge, word, _) in enumerate(reads)]
+    checks += [(end - scoring.BEFORE_EDGE, word, f"read {index} before the next edge")
                for index, (_, word, end) in enumerate(reads)]
     errors = waveform.q_errors(table, checks, vdd)
     if errors:
@@ -284,7 +288,7 @@ def cpu_seconds():
 
 def main(argv):
     try:
-        run_dir, vdd, corner = macro.environment()
+        run_dir, vdd, corner = deck_writer.environment()
         log(f"model at {corner}, VDD {vdd} V")
 
         # fit
@@ -295,14 +299,14 @@ def main(argv):
         log(f"fit done, {cpu_seconds():.1f} CPU-s so far; parameters in {header}")
 
         # trim
-        code, split, _ = macro.trim_search(run_dir, vdd)
+        code, split, _ = macro.trim_search(run_dir, vdd, corner)
         log(f"trim search picked code {code} ({split:.1f} mV)")
 
         # model, then transistors
         model = model_reads(run_dir, vdd, code, values)
         log(f"model: {len(model)} access times, worst {max(model):.4f} ns")
         before = cpu_seconds()
-        transistors = transistor_reads(run_dir, vdd, code)
+        transistors = transistor_reads(run_dir, vdd, corner, code)
         log(f"transistor reads took {cpu_seconds() - before:.1f} CPU-s")
         log(f"transistors: {len(transistors)} access times, worst {max(transistors):.4f} ns")
 
@@ -311,7 +315,7 @@ def main(argv):
             log(f"access {index}: model {value:.4f} ns, transistors {reference:.4f} ns, "
                 f"{(value - reference) / reference * 100:+.2f}%")
         log(f"worst difference at access {worst}: model {model[worst]:.4f} ns, transistors {transistors[worst]:.4f} ns")
-    except (macro.BenchError, waveform.WaveformError, waveform.NoCodeMeets, fit.FitError, icarus.IcarusError,
+    except (stimuli.BenchError, waveform.WaveformError, waveform.NoCodeMeets, fit.FitError, icarus.IcarusError,
             ModelBenchError, OSError) as error:
         print(f"model failed: {error}", file=sys.stderr, flush=True)
         return 1

@@ -309,7 +309,8 @@ def core_deck(path, header, netlist, cells, vdd, initial, separator, word_data):
         "wlen": [(0.0, 0), (read_wlen, 1), (read_wlen + CORE_OPEN_NS, 0),
                  (write_wlen, 1), (write_wlen + CORE_OPEN_NS, 0)],
         "wren": [(0.0, 0), (write_wlen + 0.05, 1), (write_wlen + CORE_OPEN_NS + 0.05, 0)],
-        "sae": [(0.0, 0)],
+        "read": [(0.0, 0), (CORE_READ_NS, 1), (CORE_WRITE_NS, 0)],
+        "sleep_n": [(0.0, 1)],
         "sel": [(0.0, select)],
         "sel_n": [(0.0, 1 - select)],
     }
@@ -320,7 +321,7 @@ def core_deck(path, header, netlist, cells, vdd, initial, separator, word_data):
         levels[f"wd{bit}"] = [(0.0, 0), (CORE_WRITE_NS - 2.0, (complement >> bit) & 1)]
     for bit in range(3):
         levels[f"trim{bit}"] = [(0.0, 0)]
-    strong = {"pch_n", "wlen", "wren", "sae", "sel", "sel_n"}
+    strong = {"pch_n", "wlen", "wren", "sleep_n", "sel", "sel_n"}
 
     lines = deck_head("icemargin model fit, core driven as the control drives it", header, netlist, cells, vdd)
     lines.append("* control outputs through kit buffers of the control's drive")

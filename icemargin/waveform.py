@@ -264,3 +264,44 @@ def trim_search(measure, minimum_mv, codes=range(8)):
             return code, split, tried
     best = max(tried, key=tried.get)
     raise NoCodeMeets(f"no trim code meets {minimum_mv} mV; the best is code {best} with {tried[best]:.1f} mV")
+
+
+def peak(table, name, start, stop):
+    """Highest value of a vector within [start, stop], the window's ends included."""
+    time = signal(table, "time")
+    values = signal(table, name)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise WaveformError(f"window for the peak of {name} lies outside the waveform")
+    inside = values[(time > start) & (time < stop)]
+    ends = [value_at(time, values, start), value_at(time, values, stop)]
+    return float(max(ends + list(inside)))
+
+
+def wordline_to_sae_ns(table, wordlines, sense, windows, vdd):
+    """Selected wordline's 50% rise to SAE's 50% rise, one value a window, with that window's wordline."""
+    time = signal(table, "time")
+    enable = signal(table, sense)
+    result = []
+    for name, (start, stop) in zip(wordlines, windows):
+        risen = crossing(time, signal(table, name), vdd / 2, True, start, stop)
+        if risen is None:
+            raise WaveformError(f"{name} never rose in the read at {start * 1e9:.2f} ns")
+        fired = crossing(time, enable, vdd / 2, True, start, stop)
+        if fired is None:
+            raise WaveformError(f"{sense} never rose in the read at {start * 1e9:.2f} ns")
+        result.append((fired - risen) * 1e9)
+    if not result:
+        raise WaveformError("no read to time the wordline to SAE in")
+    return result
+
+
+def slope(table, name, start, stop):
+    """Least-squares slope of a vector within [start, stop], in units a second."""
+    time = signal(table, "time")
+    values = signal(table, name)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise WaveformError(f"window for the slope of {name} lies outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise WaveformError(f"fewer than three samples of {name} in the slope window")
+    return float(np.polyfit(time[inside], values[inside], 1)[0])

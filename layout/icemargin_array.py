@@ -1,14 +1,26 @@
 #!/usr/bin/env python3
 """icemargin array layout"""
 import argparse
+import importlib.util
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-ROWS = 16
-COLUMNS = 16
-REPLICA_ON_RWL = 2
+
+def schematic_generator():
+    """Load spice/icemargin_array.py, which sets the array's size and the replica bits on RWL."""
+    path = Path(__file__).resolve().parent.parent / "spice" / "icemargin_array.py"
+    spec = importlib.util.spec_from_file_location("icemargin_array_schematic", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+SCHEMATIC = schematic_generator()
+ROWS = SCHEMATIC.ROWS
+COLUMNS = SCHEMATIC.COLUMNS
+REPLICA_ON_RWL = SCHEMATIC.REPLICA_ON_RWL
 
 # sky130A drawing and label layers (sky130A.lyp)
 LAYERS = {
@@ -25,11 +37,23 @@ C0, C1, C2, C3, C4 = 0.28, 0.83, 1.42, 2.01, 2.56
 # gates between them; the pull-up pitch sets C1 to C3
 G1, G2, G3, G4 = 0.555, 1.125, 1.715, 2.285
 
+# bitline vias, moved in from the contacts to leave room for a shield on the column edge
+V0, V4 = C0 + 0.06, C4 - 0.06
+
 STRIP_W = 0.42
 NFET_L = 0.15
 PFET_L = 0.30
 CUT = 0.17
 VIA = 0.15
+
+# half heights of the tap rails and of the bitline landing pads in metal 1
+TAP_RAIL = 0.17
+PAD_HALF = 0.14
+
+# metal 2 between the via pads: bitlines flush with the pads' inner edges, and the VSS shields on the column edges
+BITLINE_W = 0.14
+SHIELD_W = 0.14
+B0, B4 = V0 + 0.13 - BITLINE_W / 2, V4 - 0.13 + BITLINE_W / 2
 
 
 class Frame:
@@ -56,6 +80,10 @@ class Frame:
         self.n_to_p = self.access + STRIP_W + 0.31
         self.p_to_n = self.pmos + STRIP_W + 0.305
 
+        # VSSA rail in metal 1 between the tap rail and the bitline pads
+        self.rail_low = TAP_RAIL + 0.14
+        self.rail_high = self.centre(self.access) - PAD_HALF - 0.14
+
     def centre(self, strip):
         return strip + STRIP_W / 2
 
@@ -71,6 +99,18 @@ def box(cell, layout, layer, x0, y0, x1, y1):
 
 def square(cell, layout, layer, x, y, side):
     box(cell, layout, layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def via_block(cell, layout, x0, y0, x1, y1):
+    """Fill the overlap of a metal 1 and a metal 2 rectangle with vias, 0.085 inside both."""
+    pitch = VIA + 0.17
+    columns = int((x1 - x0 - 2 * 0.085 - VIA) / pitch + 1e-9) + 1
+    rows = int((y1 - y0 - 2 * 0.085 - VIA) / pitch + 1e-9) + 1
+    left = (x0 + x1) / 2 - (columns - 1) * pitch / 2
+    low = (y0 + y1) / 2 - (rows - 1) * pitch / 2
+    for i in range(columns):
+        for j in range(rows):
+            square(cell, layout, "via", left + i * pitch, low + j * pitch, VIA)
 
 
 def label(cell, layout, layer, text, x, y):
@@ -101,7 +141,7 @@ def draw_cell(layout, name, fingers=2, kind="core"):
     for y in (0, h):
         add("tap", 0, y - 0.145, WIDTH, y + 0.145)
         add("li", 0, y - 0.085, WIDTH, y + 0.085)
-        add("met1", 0, y - 0.17, WIDTH, y + 0.17)
+        add("met1", 0, y - TAP_RAIL, WIDTH, y + TAP_RAIL)
         for x in (C1, C3):
             cut("licon", x, y)
         for x in (C0, C2, C4):
@@ -159,11 +199,13 @@ def draw_cell(layout, name, fingers=2, kind="core"):
     add("li", C3 - 0.085, low_pad, C3 + 0.085, qb_y + 0.085)
     add("li", G2 - 0.165, qb_y - 0.085, C3 + 0.085, qb_y + 0.085)
 
-    # VSS between the pull-down fingers, down to the rail in metal 1
+    # VSSA between the pull-down fingers, onto its own rail in metal 1
+    # The sources never reach the tap rail: VSSA and VSS both on the substrate would extract as one net.
     add("li", C2 - 0.085, low_pad, C2 + 0.085, frame.centre(frame.access) + 0.175)
-    vss_y = frame.centre(frame.nmos[0])
-    cut("mcon", C2, vss_y)
-    add("met1", C2 - 0.115, 0, C2 + 0.115, vss_y + 0.145)
+    vssa_y = frame.centre(frame.nmos[0])
+    cut("mcon", C2, vssa_y)
+    add("met1", 0, frame.rail_low, WIDTH, frame.rail_high)
+    add("met1", C2 - 0.115, frame.rail_low, C2 + 0.115, vssa_y + 0.145)
 
     # VDD between the pull-ups, up to the rail in metal 1
     vdd_y = frame.centre(frame.pmos)
@@ -171,36 +213,36 @@ def draw_cell(layout, name, fingers=2, kind="core"):
     cut("mcon", C2, vdd_y)
     add("met1", C2 - 0.115, vdd_y - 0.145, C2 + 0.115, h)
 
-    # bitline contacts up to metal 2
+    # bitline contacts up to metal 2, the via inward of the contact
     bl_y = frame.centre(frame.access)
-    for x in (C0, C4):
+    for x, via in ((C0, V0), (C4, V4)):
         add("li", x - 0.085, bl_y - 0.175, x + 0.085, bl_y + 0.175)
         cut("mcon", x, bl_y)
-        add("met1", x - 0.16, bl_y - 0.14, x + 0.16, bl_y + 0.14)
-        cut("via", x, bl_y, VIA)
+        add("met1", min(x, via) - 0.16, bl_y - PAD_HALF, max(x, via) + 0.16, bl_y + PAD_HALF)
+        cut("via", via, bl_y, VIA)
 
     # wordline in metal 1; a replica bit's is cut off from the row's
     start = 0.165 if kind.startswith("replica") else 0
     add("met1", start, wl_y - 0.145, WIDTH, wl_y + 0.145)
 
     if kind == "core":
-        for x in (C0, C4):
+        for x in (V0, V4):
             add("met2", x - 0.13, bl_y - 0.16, x + 0.13, bl_y + 0.16)
 
     # dummy: BL pin to VDD above, BLB pin to VSS below, off the column's bitlines
     if kind == "dummy":
-        add("met2", C0 - 0.13, bl_y - 0.16, C0 + 0.13, h + 0.16)
-        cut("via", C0, h, VIA)
-        add("met2", C4 - 0.13, -0.16, C4 + 0.13, bl_y + 0.16)
-        cut("via", C4, 0, VIA)
+        add("met2", V0 - 0.13, bl_y - 0.16, V0 + 0.13, h + 0.16)
+        cut("via", V0, h, VIA)
+        add("met2", V4 - 0.13, -0.16, V4 + 0.13, bl_y + 0.16)
+        cut("via", V4, 0, VIA)
 
     # replica: qb and BLB tied to VDD, RBL on the left bitline
     if kind.startswith("replica"):
         cut("mcon", C3, qb_y)
         add("met1", C3 - 0.115, qb_y - 0.145, C3 + 0.115, h)
-        add("met2", C0 - 0.13, bl_y - 0.16, C0 + 0.13, bl_y + 0.16)
-        add("met2", C4 - 0.13, 0, C4 + 0.13, h)
-        cut("via", C4, h, VIA)
+        add("met2", V0 - 0.13, bl_y - 0.16, V0 + 0.13, bl_y + 0.16)
+        add("met2", V4 - 0.13, 0, V4 + 0.13, h)
+        cut("via", V4, h, VIA)
     if kind == "replica_rwl":
         cut("via", C2, wl_y, VIA)
         add("met2", C2 - 0.13, wl_y - 0.16, C2 + 0.13, wl_y + 0.16)
@@ -266,15 +308,25 @@ def draw_array(layout, fingers):
         label(top, layout, "li", f"xreplica_r{row}/q", where.x, where.y)
 
     # draw bitlines over the storage rows only, clear of the dummy row's pins
+    # Between the via pads they are narrower, so that a shield's via fits beside them on each substrate tap rail.
     bottom, end = -0.5, ROWS * h - 0.35
     for column in range(COLUMNS):
-        for name, local in ((f"BL{column}", C0), (f"BLB{column}", C4)):
+        for name, local in ((f"BL{column}", B0), (f"BLB{column}", B4)):
             x = bitline_x(column, local)
-            add("met2", x - 0.13, bottom, x + 0.13, end)
+            add("met2", x - BITLINE_W / 2, bottom, x + BITLINE_W / 2, end)
             label(top, layout, "met2", name, x, bottom + 0.1)
-    x = bitline_x(COLUMNS, C0)
-    add("met2", x - 0.13, bottom, x + 0.13, end)
+    x = bitline_x(COLUMNS, B0)
+    add("met2", x - BITLINE_W / 2, bottom, x + BITLINE_W / 2, end)
     label(top, layout, "met2", "RBL", x, bottom + 0.1)
+
+    # VSS shields on every column edge from BL0 to RBL, tied to each substrate tap rail
+    for edge in range(COLUMNS + 1):
+        x = edge * WIDTH
+        add("met2", x - SHIELD_W / 2, bottom, x + SHIELD_W / 2, end)
+        for boundary in range(0, ROWS, 2):
+            y = boundary * h
+            square(top, layout, "via", x, y, VIA)
+            add("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
     # RWL: dummy row's wordline into the corner, down the replica column
     x = bitline_x(COLUMNS, C2)
@@ -283,24 +335,34 @@ def draw_array(layout, fingers):
     square(top, layout, "via", x, y, VIA)
     add("met2", x - 0.13, row_y(0, wl_y, h) - 0.16, x + 0.13, y + 0.16)
 
+    # supply straps on the left, VSSA outermost so that the footer can abut it
+    straps = {"VDD": (-0.73, -0.33), "VSS": (-1.33, -0.93), "VSSA": (-2.73, -1.53)}
+    edge = straps["VSSA"][0]
+    top_y = (ROWS + 1) * h
+    for net, (x0, x1) in straps.items():
+        add("met2", x0, bottom, x1, top_y + 0.17)
+        label(top, layout, "met2", net, (x0 + x1) / 2, -0.1)
+
     # wordlines out to the left edge
-    edge = -2.6
     for row in range(ROWS + 1):
         y = row_y(row, wl_y, h)
         add("met1", edge, y - 0.145, 0, y + 0.145)
         label(top, layout, "met1", "RWL" if row == ROWS else f"WL{row}", edge + 0.1, y)
 
-    # supply straps on the left joining every rail
-    straps = {"VSS": -0.9, "VDD": -1.7}
-    top_y = (ROWS + 1) * h
-    for net, x in straps.items():
-        add("met2", x - 0.2, -0.17, x + 0.2, top_y + 0.17)
-        label(top, layout, "met2", net, x, -0.1)
+    # tap rails onto VSS and VDD
     for boundary in range(ROWS + 2):
         y = boundary * h
         net = "VSS" if boundary % 2 == 0 else "VDD"
-        add("met1", -2.0, y - 0.17, 0, y + 0.17)
-        square(top, layout, "via", straps[net], y, VIA)
+        x0, x1 = straps[net]
+        add("met1", x0, y - TAP_RAIL, 0, y + TAP_RAIL)
+        square(top, layout, "via", (x0 + x1) / 2, y, VIA)
+
+    # each row's VSSA rail onto the VSSA strap through a block of vias
+    x0, x1 = straps["VSSA"]
+    for row in range(ROWS + 1):
+        low, high = sorted((row_y(row, frame.rail_low, h), row_y(row, frame.rail_high, h)))
+        add("met1", x0, low, 0, high)
+        via_block(top, layout, x0, low, x1, high)
 
     return top, frame
 

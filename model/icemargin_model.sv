@@ -184,6 +184,7 @@ module icemargin_model (
     input  logic       RST_N,
     input  logic       EN,
     input  logic       WE,
+    input  logic       SLEEP,
     input  logic [4:0] A,
     input  logic [7:0] D,
     input  logic [2:0] TRIM,
@@ -196,14 +197,14 @@ module icemargin_model (
     wire [4:1] ra_logic, ra;
     wire       sel_logic, sel, sel_n_logic, sel_n;
     wire [7:0] wd_logic, wd;
-    wire       wlen_logic, wlen, pch_n_logic, pch_n, wren_logic, wren, sae_logic, sae;
+    wire       wlen_logic, wlen, pch_n_logic, pch_n, wren_logic, wren, read, sleep_n, sae;
     wire       tap, last, rwl;
 
     icemargin_control control (
-        .CLK(CLK), .RST_N(RST_N), .EN(EN), .WE(WE), .A(A), .D(D),
+        .CLK(CLK), .RST_N(RST_N), .EN(EN), .WE(WE), .SLEEP(SLEEP), .A(A), .D(D),
         .TAP(tap), .LAST(last), .RWL(rwl),
         .RA(ra_logic), .SEL(sel_logic), .SEL_N(sel_n_logic), .WD(wd_logic),
-        .WLEN(wlen_logic), .PCH_N(pch_n_logic), .WREN(wren_logic), .SAE(sae_logic)
+        .WLEN(wlen_logic), .PCH_N(pch_n_logic), .WREN(wren_logic), .READ(read), .SLEEP_N(sleep_n)
     );
 
     // control delays
@@ -216,7 +217,9 @@ module icemargin_model (
     assign #(CLOCK_TO_WLEN_NS, TAP_TO_WLEN_FALL_NS) wlen = wlen_logic;
     assign #(CLOCK_TO_PCH_N_NS, RWL_TO_PCH_N_FALL_NS) pch_n = pch_n_logic;
     assign #(CLOCK_TO_WREN_NS, LAST_TO_WREN_FALL_NS) wren = wren_logic;
-    assign #(TAP_TO_SAE_NS, TAP_TO_SAE_FALL_NS) sae = sae_logic;
+
+    // SAE driver beside the sense amplifiers
+    assign #(TAP_TO_SAE_NS, TAP_TO_SAE_FALL_NS) sae = tap & read;
 
     icemargin_core_model core (
         .RA(ra), .SEL(sel), .SEL_N(sel_n), .WD(wd),

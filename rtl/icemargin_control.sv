@@ -5,6 +5,7 @@ module icemargin_control (
     input  logic       RST_N,
     input  logic       EN,
     input  logic       WE,
+    input  logic       SLEEP,
     input  logic [4:0] A,
     input  logic [7:0] D,
     input  logic       TAP,
@@ -17,7 +18,8 @@ module icemargin_control (
     output logic       WLEN,
     output logic       PCH_N,
     output logic       WREN,
-    output logic       SAE
+    output logic       READ,
+    output logic       SLEEP_N
 );
 
     logic [4:1] a_q;
@@ -31,6 +33,8 @@ module icemargin_control (
     logic       access_mid_b;
     logic       sel_q;
     logic       sel_q_n;
+    logic       sleep_q;
+    logic       read_tap;
 
     // input registers
     // These have no reset on purpose. A reset during an access must not move
@@ -47,14 +51,23 @@ module icemargin_control (
         else        reset_sync <= {reset_sync[0], 1'b1};
     end
 
+    // sleep register
+    // Reset wakes the macro at once. SLEEP is taken only after the synchroniser
+    // has released, so a release near an edge cannot leave the footer half on.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) sleep_q <= 1'b0;
+        else        sleep_q <= SLEEP & reset_sync[1];
+    end
+
     // access clear
     // The replica tap ends a read and the last tap ends a write, whatever the trim.
     assign access_clear_n = reset_sync[1] & ~(we_q ? LAST : TAP);
 
     // access register
+    // No access starts on the edge that enters sleep or on the edge that leaves it.
     always_ff @(posedge CLK or negedge access_clear_n) begin
         if (!access_clear_n) access_q <= 1'b0;
-        else                 access_q <= EN;
+        else                 access_q <= EN & ~SLEEP & ~sleep_q;
     end
 
     // wordline enable delay
@@ -72,17 +85,29 @@ module icemargin_control (
     );
 
     // sequencing gates
-    (* keep *) sky130_fd_sc_hd__and2_4 u_wlen (
-        .A(access_q), .B(access_delayed), .X(WLEN)
+    // A read's TAP closes the wordlines at once, without waiting for the access
+    // register's clear; a write still ends on LAST through the clear.
+    (* keep *) sky130_fd_sc_hd__and2b_1 u_read_tap (
+        .A_N(we_q), .B(TAP), .X(read_tap)
+    );
+    (* keep *) sky130_fd_sc_hd__and3b_4 u_wlen (
+        .A_N(read_tap), .B(access_q), .C(access_delayed), .X(WLEN)
     );
     (* keep *) sky130_fd_sc_hd__and2_4 u_wren (
         .A(WLEN), .B(we_q), .X(WREN)
     );
-    (* keep *) sky130_fd_sc_hd__or2_4 u_pch_n (
-        .A(access_q), .B(RWL), .X(PCH_N)
+    (* keep *) sky130_fd_sc_hd__or3_4 u_pch_n (
+        .A(access_q), .B(RWL), .C(sleep_q), .X(PCH_N)
     );
-    (* keep *) sky130_fd_sc_hd__and2b_4 u_sae (
-        .A_N(we_q), .B(TAP), .X(SAE)
+
+    // read flag and sleep output
+    // SAE is made from TAP and READ beside the sense amplifiers. TAP fires in
+    // writes too, so READ holds SAE low through every write.
+    (* keep *) sky130_fd_sc_hd__inv_2 u_read (
+        .A(we_q), .Y(READ)
+    );
+    (* keep *) sky130_fd_sc_hd__inv_4 u_sleep_n (
+        .A(sleep_q), .Y(SLEEP_N)
     );
 
     // column select register

@@ -1,17 +1,23 @@
 * icemargin macro
-.subckt icemargin_macro CLK RST_N EN WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 TRIM0 TRIM1 TRIM2 VDD VSS
+.subckt icemargin_macro CLK RST_N EN WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 TRIM0 TRIM1 TRIM2 VDD VSS
 
 * control logic
-xcontrol CLK RST_N EN WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TAP LAST RWL RA1 RA2 RA3 RA4 SEL SEL_N WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WLEN PCH_N WREN SAE VDD VSS icemargin_control
+xcontrol CLK RST_N EN WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TAP LAST RWL RA1 RA2 RA3 RA4 SEL SEL_N WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WLEN PCH_N WREN READ SLEEP_N VDD VSS icemargin_control
 
 * row decoder
 xdecoder RA1 RA2 RA3 RA4 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS icemargin_decoder
 
 * array with replica column and dummy row
-xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL RBL VDD VSS icemargin_array
+xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL RBL VDD VSSA VSS icemargin_array
+
+* array source rail to VSS, open in sleep
+xfooter VSSA SLEEP_N VSS icemargin_footer
 
 * replica timing
 xreplica RBL PCH_N TRIM0 TRIM1 TRIM2 TAP LAST VDD VSS icemargin_replica
+
+* sense enable, beside the sense amplifiers
+xsae TAP READ SAE VDD VSS icemargin_sae_driver
 
 * precharge, one a column
 xprecharge_c0 BL0 BLB0 PCH_N VDD icemargin_precharge
@@ -67,6 +73,12 @@ cwire_wd4 WD4 VSS 5f
 cwire_wd5 WD5 VSS 5f
 cwire_wd6 WD6 VSS 5f
 cwire_wd7 WD7 VSS 5f
+
+* sleep wire, control to the footer along the array, 60 um at 0.2 fF/um
+cwire_sleep_n SLEEP_N VSS 12f
+
+* read flag, control to the SAE driver, 20 um at 0.2 fF/um
+cwire_read READ VSS 4f
 
 * timing wires, 20 um at 0.2 fF/um
 cwire_tap TAP VSS 4f
