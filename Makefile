@@ -94,6 +94,7 @@ gds:
 	$(PYTHON) layout/icemargin_array.py --cell-only build/layout/icemargin_bitcell_2f.gds
 	$(PYTHON) layout/icemargin_array.py --cell-only --fingers 1 build/layout/icemargin_bitcell_1f.gds
 
-# DRC, LVS and capacitance extraction of the drawn array
+# DRC, LVS and capacitance extraction of the drawn array, then its bitline coupling
 layout: gds
 	signoff run signoff/icemargin_array.toml
+	$(PYTHON) layout/bitline_coupling.py build/signoff/icemargin_array/netlists/icemargin_array.spice

@@ -443,9 +443,9 @@ def array_body(netlist_text):
 
 
 def cut_cell(netlist_text, row, column):
-    """Devices of one cell, cut from the flat extracted array, as a subcircuit on BL, BLB, WL, VDD and VSS."""
+    """Devices of one cell, cut from the flat extracted array, as a subcircuit on BL, BLB, WL, VDD, VSSA and VSS."""
     nodes = {f"xcell_r{row}_c{column}_q", f"xcell_r{row}_c{column}_qb"}
-    ports = {f"bl{column}": "BL", f"blb{column}": "BLB", f"wl{row}": "WL", "vdd": "VDD", "vss": "VSS"}
+    ports = {f"bl{column}": "BL", f"blb{column}": "BLB", f"wl{row}": "WL", "vdd": "VDD", "vssa": "VSSA", "vss": "VSS"}
     devices = []
     for line in array_body(netlist_text).splitlines():
         words = line.split()
@@ -465,7 +465,7 @@ def cut_cell(netlist_text, row, column):
         devices.append(" ".join([f"x{words[0].lower()}", *renamed, *words[5:]]))
     if len(devices) != 8:
         raise FitError(f"cell r{row} c{column} has {len(devices)} devices in the extracted array, not 8")
-    return "\n".join([".subckt model_cell BL BLB WL VDD VSS", *devices, ".ends"])
+    return "\n".join([".subckt model_cell BL BLB WL VDD VSSA VSS", *devices, ".ends"])
 
 
 def cell_deck(path, header, netlist_text, vdd, row, column):
@@ -476,7 +476,7 @@ def cell_deck(path, header, netlist_text, vdd, row, column):
              cut_cell(netlist_text, row, column), "",
              "* supplies and held bitlines", f"vmacro VDD 0 {vdd}", "vground VSS 0 0",
              f"vbl bl 0 {vdd}", f"vblb blb 0 {vdd}", f"vwl wl 0 pwl(0 0 0.1n {vdd})", "",
-             "xcell bl blb wl VDD VSS model_cell",
+             "xcell bl blb wl VDD VSS VSS model_cell",
              f".ic v(xcell.q)={stored * vdd:.3f} v(xcell.qb)={(1 - stored) * vdd:.3f}"]
     measures = [f"meas tran cell_current find i(v{pulled}) at=1n"]
     Path(path).write_text("\n".join(lines + deck_tail(1.0, 0.005, measures)))

@@ -65,7 +65,7 @@ def deck():
         "xdut " + " ".join(f"bl{c}" for c in range(COLUMNS)),
         "+ " + " ".join(f"blb{c}" for c in range(COLUMNS)),
         "+ " + " ".join(f"wl{row}" for row in range(ROWS)),
-        "+ rwl rbl vdd 0 icemargin_array",
+        "+ rwl rbl vdd 0 0 icemargin_array",
         "",
     ]
     lines += initial_conditions()

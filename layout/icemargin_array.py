@@ -30,7 +30,7 @@ LAYERS = {
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 
-# contact columns across the cell: BL, q, VSS or VDD, qb, BLB
+# contact columns across the cell: BL, q, VSSA or VDD, qb, BLB
 WIDTH = 2.84
 C0, C1, C2, C3, C4 = 0.28, 0.83, 1.42, 2.01, 2.56
 
@@ -320,8 +320,8 @@ def draw_array(layout, fingers):
     label(top, layout, "met2", "RBL", x, bottom + 0.1)
 
     # VSS shields on every column edge from BL0 to RBL, tied to each substrate tap rail
-    for edge in range(COLUMNS + 1):
-        x = edge * WIDTH
+    for column in range(COLUMNS + 1):
+        x = column * WIDTH
         add("met2", x - SHIELD_W / 2, bottom, x + SHIELD_W / 2, end)
         for boundary in range(0, ROWS, 2):
             y = boundary * h
