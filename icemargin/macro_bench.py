@@ -147,6 +147,9 @@ def run_macro(name, run_dir, vdd, corner):
     for line in errors[:20]:
         print(f"miss: {line}", flush=True)
     figures["bit_errors"] = len(errors) + sleep_errors
+    if asleep is not None:
+        after_wake = [line for line in errors if line.startswith(("cycle 0 ", "cycle 1 "))]
+        figures["sleep_errors"] = sleep_errors + len(after_wake)
     if name.startswith("checkerboard"):
         times = waveform.access_times_ns(table, reads, vdd)
         if not times:
