@@ -3,27 +3,29 @@
 icemargin is a 256-bit single-port synchronous 6T SRAM macro on SKY130 (sky130A), built as the retention register file of a microcontroller. It holds 32 words of 8 bits in 16 rows and 16 columns behind a 2:1 column mux, and runs one read or write a cycle at up to 50 MHz from 1.62 V to 1.98 V and from -40 C to 85 C. Each storage node of its cell is pulled down by two separate nfet_01v8 fingers, the planar form of the two-fin driver of FinFET 6T cells, which gives a cell ratio of 2 and with it a wide read static noise margin. The macro is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 under ordinary logic rules, with its control logic in SystemVerilog, synthesised onto sky130_fd_sc_hd and placed and routed by the kit's stock OpenROAD flow. The array with its replica column and dummy row is drawn by a short klayout.db script under the same rules, and every macro bench simulates its extracted netlist with the routed control netlist and its extracted wire loads. A real-number SystemVerilog model of the macro, fitted from block simulations, is its timing view and carries the control logic's self-checking bench.
 
 ```
-     CLK RST_N EN WE A[4:0] D[7:0]                         TRIM[2:0]
+  CLK RST_N EN WE SLEEP A[4:0] D[7:0]                      TRIM[2:0]
          |                                                     |
   +------v-----------------------------+   TAP, LAST  +--------v-----------+
   | control logic (sky130_fd_sc_hd):   |<-------------| replica timing:    |
-  | input registers, access register,  |              | RBL precharge,     |
-  | reset synchroniser, sequencing     |              | detector, 7-stage  |
-  +--+------+------+-----+-----+----+--+              | chain, 8:1 tap mux |
-     |RA    |WLEN  |PCH_N|WREN |SAE |SEL              +--------^-----------+
-  +--v------v---+  |     |     |    |                          | RBL
-  | row decoder |  |     |     |    |   +----------------------+----------+
-  | NAND-NOR,   |--+-WL[15:0], RWL ---->| array: 16 x 16 cells, replica   |
-  | WL drivers  |  |     |     |    |   | column (RBL), dummy row (RWL)   |
-  +-------------+  |     |     |    |   +----+----------------------------+
-                   v     |     |    |        | BL/BLB[15:0]
-                 +-------+-----+----+--------v----+
-                 | precharge and equaliser x16    |
-                 +------------------+-------------+
-                 | 2:1 TG mux, write driver x8    | DL/DLB[7:0]
-                 +------------------+-------------+
+  | input and sleep registers, access  |              | RBL precharge,     |
+  | register, reset synchroniser,      |              | detector, 7-stage  |
+  | sequencing                         |              | chain, 8:1 tap mux |
+  +--+------+------+-----+-----+----+--+              +--------^-----------+
+     |RA    |WLEN  |PCH_N|WREN |READ|SEL, SLEEP_N               | RBL
+  +--v------v---+  |     |     |    |   +----------------------+----------+
+  | row decoder |  |     |     |    |   | array: 16 x 16 cells, replica   |
+  | NAND-NOR,   |--+-WL[15:0], RWL ---->| column (RBL), dummy row (RWL);  |
+  | WL drivers  |  |     |     |    |   | NMOS sources on VSSA            |
+  +-------------+  |     |     |    |   +----+-----------------------+----+
+                   v     |     |    |        | BL/BLB[15:0]          | VSSA
+                 +-------+-----+----+--------v----+   +--------------v----+
+                 | precharge and equaliser x16    |   | footer: switch to |
+                 +------------------+-------------+   | VSS, retention    |
+                 | 2:1 TG mux, write driver x8    |   | clamp (SLEEP_N)   |
+                 +------------------+-------------+   +-------------------+
                  | latch sense amp, PMOS isolation| --> Q[7:0]
-                 | and set-reset output latch x8  |
+                 | and set-reset output latch x8, |
+                 | SAE driver (TAP and READ)      |
                  +--------------------------------+
 ```
 
@@ -90,8 +92,9 @@ make test       # the product tests
 | Port | Direction | Function |
 |---|---|---|
 | CLK | input | An access starts on the rising edge. |
-| RST_N | input | Active low. Assertion is asynchronous and returns the control logic to idle (wordlines low, precharge on). WLEN and WREN are low as soon as RST_N is, and PCH_N and SAE are low once RWL and TAP have fallen. The address, data and WE registers are not reset, so an access cut short by reset never moves to another word. They load A, D and WE at every rising edge of CLK, in reset or not, so RA, WD, SEL and SEL_N are unknown after power-up until the first rising edge of CLK, and keep their values through a reset. Q is not reset either. It holds the last word read, and after power-up it is unknown until the first read. Release is synchronised to CLK, and the first two rising edges after release are ignored. The array keeps its data, except in a word whose write was cut short. |
+| RST_N | input | Active low. Assertion is asynchronous and returns the control logic to idle (wordlines low, precharge on, awake). WLEN and WREN are low and SLEEP_N is high as soon as RST_N is, and PCH_N and SAE are low once RWL and TAP have fallen. The address, data and WE registers are not reset, so an access cut short by reset never moves to another word. They load A, D and WE at every rising edge of CLK, in reset or not, so RA, WD, SEL, SEL_N and READ are unknown after power-up until the first rising edge of CLK, and keep their values through a reset. Q is not reset either. It holds the last word read, and after power-up it is unknown until the first read. Release is synchronised to CLK, and the first two rising edges after release are ignored. The array keeps its data, except in a word whose write was cut short. |
 | EN | input | Access enable, registered at the rising edge. Low means no access. |
+| SLEEP | input | Retention request, registered at the rising edge. While the registered SLEEP is high no access starts (EN is ignored), precharge is off, every wordline is held low, and the footer lets the array's source rail VSSA rise to its retention bias. CLK may stop after one rising edge with SLEEP high. The first rising edge with SLEEP low ends the sleep, and an access may start on the next edge. Reset clears it at once, and SLEEP is taken only from the third rising edge after release. The array keeps its data. |
 | WE | input | Write enable, registered at the rising edge. 1 writes D, 0 reads. |
 | A[4:0] | input | Word address, registered at the rising edge. A[4:1] selects the row and A[0] the column of each pair. |
 | D[7:0] | input | Write data, registered at the rising edge. |
