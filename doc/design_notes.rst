@@ -122,3 +122,43 @@ Routed control netlist costs macro run time
 -------------------------------------------
 
 With the routed control netlist in place of the synthesised one, readwrite at tt_1v80_25 took 4,137 time points against 3,292 and about 30% more CPU (420 s against 318 s, two runs at once). Most of the added points fall in the first nanosecond after each clock edge. Runs with parts of the routed netlist taken out put about 48 s of the difference on the clock tree, 20 s on the 16 hold buffers, 20 s on the net capacitances and 9 s on the tree's dummy load. All but the dummy load belong to the design, and the flow no longer places the dummy load. With the routed netlist the sign-off took 259.0 CPU-minutes in a clean-clone run of the CI script, against the 200 that a two-core machine allows. The macro benches now set trtol=10, vntol=1e-4 and abstol=1e-11. On readwrite at tt_1v80_25, five runs at once, that cut 383 s to 316 s, with the split within 0.1 mV and the four separations within 8 ps of the default. A run with reltol=1e-4 put the split 8 mV lower and every separation within 26 ps of both. The whole sign-off then took 201.3 CPU-minutes in the CI run at 2bb1b95, still 1.3 over the budget. Against the CI run at ddad322 with the default tolerances, every access time moved by at most 31 ps, every split by at most 11 mV, settle_to_wlen_ns by at most 55 ps, settle_to_wren_ns by 42 ps and wl_off_to_pch_ns by 8 ps, but pch_off_to_wl_ns, the smallest over the macro benches, fell by up to 175 ps (0.684 to 0.509 ns at sf_1v62_85, in a checkerboard). That is far more than readwrite at tt_1v80_25 showed, so the tolerances are not yet shown to hold that figure, although its smallest value (0.354 ns at ff_1v98_m40) stays seven times its floor. reltol=2e-3 cut 23% but moved pch_off_to_wl_ns by 67 ps, reltol=1.5e-3 with the same floors cut 16% and moved it by 36 ps, and trtol=14 with the same floors cut 26% and moved it by 71 ps, so none of these was kept.
+
+Sleep and the second drawing of the array
+-----------------------------------------
+
+The entries below were met while the footer, the low-leakage periphery, the leaner read and the shielded array were brought up. Figures are from the schematic, except those of the drawn array, which are from its extraction.
+
+No room for a shield via beside a full-width bitline
+----------------------------------------------------
+
+A met2 VSS shield at a column edge needs a via to the substrate tap rails, and a via needs a 0.26 um met2 pad. Between two bitlines moved 0.06 um inward the gap is 0.42 um, which leaves 0.08 um a side against the 0.14 um spacing rule. The bitlines are now 0.14 um wide between their own via pads, so the shield's pads sit 0.14 to 0.20 um clear, and each shield is tied to VSS every second row. Narrowing the VSSA rail where it runs under the bitlines was tried as well. It saved about 1 fF a bitline (14.2 to 13.2 fF) but nearly doubled the rail's resistance, so the full 1.08 um rail was kept.
+
+Junction floor of the solver hid the sleep current
+--------------------------------------------------
+
+The first sweep of the array in sleep at ff_1v98_m40 and 85 C showed a floor of about 4 nA that no footer bias moved, which made the 5 nA row look out of reach. ngspice's default gmin puts 1 pS across every junction, about 2 pA a junction at 1.98 V, as much as the true leakage of one cell device there. Every sleep deck now sets ``gmin=1e-15`` and ``abstol=1e-14`` while the bias is solved. The array's awake standby figure of the first stage (18.7 nA, the leakage bench) carries the same floor, and it has not been run again with the lower gmin.
+
+Faster wordline drivers grew slower on high-threshold pull-ups
+--------------------------------------------------------------
+
+With every idle-off PMOS of the decoder on pfet_01v8_hvt at 1.5 times its width, the wordline's rise at ss_1v62_85 went from 455 to 495 ps, because the wider gates loaded the NAND3 and the pre-inverter. Widening the NAND3 (NMOS 1.26 to 1.68 um, PMOS 0.84 to 1.26 um), the pre-inverter (1.89/1.26) and the NOR's NMOS (0.63 um) brought it to 448 ps, and the fall to 437 ps against 502 ps.
+
+The footer's switch sets much of the bias
+-----------------------------------------
+
+At ss_1v62_85 the off current of the switch alone holds VSSA at 59 mV, so a clamp wired wrongly moved VSSA only from 367 to 473 mV at ff_1v98_m40 and 85 C, and from 363 to 408 mV at tt_1v80_25, too little for a row to catch. The planted sleep fault is therefore on the switch's gate (both fingers gated by VSSA), which lets the array draw 6.77 nA there against its 5 nA row.
+
+Hold butterfly pulled VSSA with it
+----------------------------------
+
+Forcing the cell under test through mid-rail draws microamps into VSSA, which the sleeping footer slice answers with a false rise of the bias. The hold bench now solves the slice's bias with the cell on VSSA, then moves the cell onto a source held at that bias for the butterfly.
+
+Hold bias at -40 C depends on the starting guess
+------------------------------------------------
+
+At -40 C only tens of femtoamps reach VSSA, so the operating point of a one-column slice lands where its starting guess leads: at fs_1v62_m40, 685 mV from 0.4 V and 468 mV from 0.2 V, against 412 mV for the whole array. The hold rows start from 0.4 V, the side that costs hold SNM, so their margin is a lower bound there.
+
+Hold bench cost
+---------------
+
+The hold bench first took about 8 CPU-seconds a sample. signoff's runs set ngspice's compatibility mode (``ngbehavior=hsa``), in which the same deck took 12.8 s against 1.8 s without it at 2 mV steps, and every sweep point solves the whole slice of 150 devices. The butterfly now steps by 10 mV (on 30 samples within 1.5 mV of 2 mV steps, but for one sample that read 54 mV low, on the safe side), and the sweeps return to the default junction floor once the bias is solved, which cut a four-sample run at tt_1v80_25 from 12.5 to 10.3 CPU-seconds.

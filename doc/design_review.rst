@@ -147,3 +147,53 @@ The plan was reviewed before design work, against the specification, the plan, t
      - minor
      - It is planted with the circuit's faults as fault_sense_latch, aimed at sense_offset_sigma.
      - The faults check of the sign-off, which plants it in a copy and reruns sense_offset_sigma at every corner.
+   * - D1
+     - The replica timing had no authority. Over the reads of the CI checkerboards the worst bit's split passed 90 mV at most 0.273 ns after the selected wordline's 50% point at ss_1v62_85, while SAE came at least 1.042 ns after it, and the wordline closed only through the access register's clear, so every column swung nearly fully.
+     - serious
+     - SAE is made from TAP and READ by a driver beside the sense amplifiers, a read's TAP closes the wordlines at once through the WLEN gate, and more replica bits on RWL with a shorter tap 0 cut the replica path. The trim stays as the guard for a replica that fires early.
+     - Every macro bench prints wl_to_sae_ns, the worst wordline-to-SAE time over its reads, and the split at the code picked. The project's rows wordline_to_sae (at most 0.58 ns), access_time_lean (at most 3.3 ns) at ss_1v62_85 and supply_current_lean (at most 120 uA) at tt_1v80_25, with every locked row.
+   * - D2
+     - Mirrored columns put two bitlines 0.56 um apart at every column edge, and each such pair shared 46% of a bitline's wire capacitance, so a half-selected column and RBL swinging fully pulled the selected high side down by a data-dependent amount.
+     - serious
+     - A met2 VSS shield runs at all seventeen column edges, BL15 beside RBL included, at the same 2.84 um pitch, with the bitline vias 0.06 um inward.
+     - The array configuration's row bitline_coupling (at most 10%), read by layout/bitline_coupling.py from the extracted array, which ``make layout`` also runs.
+   * - D3
+     - The corners' passives never reached the macro: the locked high and low passives switch only the kit's resistor and capacitor devices, and every extracted and estimated wire capacitance was plain and nominal at every corner.
+     - minor
+     - The macro benches scale every capacitor of the extracted array, the schematic blocks, the routed control netlist and the macro's own wires by one factor, 1.09 at high passives (ss_1v62_85) and 0.89 at low (ff_1v98_m40), the spread of a dense met2 line over substrate in the kit's extraction rules.
+     - tests/test_macro_bench.py (every capacitor form scaled and nothing else, the corners' settings read from the locked limits, an unknown corner refused), and each macro bench's log line naming the count and the factor.
+   * - D4
+     - The precharge comment sized its pull-up for about 15 fF, six times below its real load.
+     - minor
+     - The comment states the real load, about 91.5 fF of bitline, data line and sense node, restored from 0 to 1.54 V within 0.70 ns at ss_1v62_85.
+     - The precharge netlist.
+   * - D5
+     - The whole macro, awake and idle, drew 240 times the array's current, almost all of it the off current of minimum-length pfet_01v8 in the decoder, the sense amplifiers and the replica timing.
+     - serious
+     - Every PMOS of the periphery that is off with the supply across it while idle is a pfet_01v8_hvt, resized where the speed needs it, and a footer lets the array's sources rise to a retention bias in sleep.
+     - The project's rows idle_current (at most 300 nA) and sleep_current (at most 30 nA) at ff_1v98_m40 and 85 C, sleep_array_current (at most 5 nA), and the benches sleep_idle and sleep_macro, which print every block's own supply at ff_1v98_m40, 85 C and at tt_1v80_25.
+   * - E1
+     - VSSA carries about 1 pF charged only by the cells' leakage, so a sleep bench that starts awake ends before VSSA has moved, checks cells still in awake hold, and reads charging current as leakage.
+     - serious
+     - icemargin/sleep_solve.py solves the array, its bitline paths and the footer in sleep at the bench's corner and gives VSSA's capacitance. Every sleep bench and readwrite start from that solution by .ic, and each fails if C dV/dt on VSSA exceeds 0.5 nA when its window opens.
+     - sleep_array, sleep_idle, sleep_macro and readwrite at every corner they run, each of which prints its charging current.
+   * - E2
+     - The CPU budget was already spent, and sleep benches, a hold bench and extracted blocks would add to it.
+     - serious
+     - readwrite carries retention and wake: it starts asleep from the solved bias with the clock stopped for 1 us, checks every cell before the waking edge, and reads two words that the sleep held first. The sleep currents come from the solve decks. The cost table in the datasheet is kept.
+     - readwrite's sleep_errors at every corner (the project's row sleep_retention), and the datasheet's cost table with C3.
+   * - E3
+     - TAP fires in every access, so an SAE beside the amplifiers taken from TAP alone fires in writes, and one gated with WREN pulses at the end of every write.
+     - serious
+     - SAE is TAP and READ, where READ is the control logic's registered read flag, which holds SAE low through a write.
+     - readwrite reads word 1 and then writes 0x55 to it, checking Q at access time and before the next edge, at every corner.
+   * - E4
+     - The access target did not add up, because the wordline's fall on TAP comes after SAE, so only the wordline-to-SAE cut shortens the access.
+     - minor
+     - The target is SAE within 0.58 ns of the selected wordline's 50% point at ss_1v62_85, a cut of at least 0.46 ns, from more replica bits on RWL and a shorter tap 0.
+     - The project's row wordline_to_sae at ss_1v62_85, and wl_to_sae_ns printed by every macro bench at every corner.
+   * - E5
+     - The shield list missed the BL(2i+1) and BL(2i+2) pairs, and the dummy row's pins filled both bitline tracks above the array, leaving no room there for the precharge.
+     - minor
+     - A shield runs at every column edge, and the precharge will sit between the array and the mux when the periphery is drawn.
+     - bitline_coupling in the array configuration, which reads every bitline against every other column's bitline and RBL.

@@ -1,16 +1,12 @@
 """Macro benches on transistors."""
 import sys
 
-from icemargin import waveform
-from icemargin.macro_deck import (CONTROL_NETLIST, KIT_CELLS, array_separator, cell_nodes, environment,
-                                  flop_conditions, initial_conditions, read_measures, run_ngspice, write_deck)
-from icemargin.macro_score import (ACCESS_CHECK, BEFORE_EDGE, LAUNCHED, SEPARATION_FLOORS_NS, WORDLINES,
-                                   check_cells, footer_drop, read_timing, score, sequence_figures)
-from icemargin.macro_stimulus import (COLUMNS, FIRST_ACCESS, INIT_EDGES, INPUTS, LATE_INPUT, OUTPUTS, PERIOD,
-                                      READWRITE_WORDS, RESET_RELEASE, ROWS, SLEEP_TIME, WAKE_EDGE, ArrayState,
-                                      BenchError, Cycle, Stimulus, as_expected, cell_of, checkerboard_cycles,
-                                      checkerboard_word, drive_inputs, readwrite_cycles, readwrite_pattern,
-                                      schedule, supply_current_cycles)
+from icemargin import sleep_solve, waveform
+from icemargin.macro_deck import environment, flop_conditions, idle_conditions, read_measures, run_ngspice, write_deck
+from icemargin.macro_score import check_cells, footer_drop, read_timing, score, sequence_figures
+from icemargin.macro_stimulus import (FIRST_ACCESS, INIT_EDGES, PERIOD, RESET_RELEASE, WAKE_EDGE, ArrayState,
+                                      BenchError, Cycle, Stimulus, as_expected, checkerboard_cycles,
+                                      readwrite_cycles, readwrite_pattern, schedule, supply_current_cycles)
 
 SPLIT_MINIMUM_MV = 90.0
 
@@ -33,7 +29,7 @@ def simulate(name, cycles, state, trim_code, late_inputs, run_dir, vdd, corner, 
     stimulus = Stimulus(vdd, trim_code)
     measure_times = []
     conditions = []
-    bitlines = None
+    solved = None
     if asleep is None:
         edges = [FIRST_ACCESS + PERIOD * index for index in range(len(cycles))]
         first_edges = list(INIT_EDGES)
@@ -48,14 +44,15 @@ def simulate(name, cycles, state, trim_code, late_inputs, run_dir, vdd, corner, 
         stimulus.set_level("SLEEP", WAKE_EDGE - PERIOD / 2, 0)
         previous_edge = WAKE_EDGE
         measure_times += [("start", SLEEP_SLOPE_WINDOW[0]), ("wake", WAKE_EDGE - 0.1e-9)]
-        conditions = flop_conditions(ASLEEP_FLOPS, vdd) + [f".ic v(xdut.vssa)={asleep['vssa']:.5f}"]
-        bitlines = asleep
+        conditions = (flop_conditions(ASLEEP_FLOPS, vdd) + idle_conditions(vdd)
+                      + [f".ic v(xdut.vssa)={asleep['vssa']:.5f}"])
+        solved = asleep
     stop = edges[-1] + (stop_after if stop_after is not None else PERIOD + 0.5e-9)
     stimulus.clock(first_edges + edges, stop)
     schedule(stimulus, cycles, edges, late_inputs, previous_edge)
 
     measure_times.append(("end", stop - 0.1e-9))
-    deck = write_deck(run_dir, name, stimulus, state, measure_times, vdd, corner, conditions, bitlines)
+    deck = write_deck(run_dir, name, stimulus, state, measure_times, vdd, corner, conditions, solved)
     log = run_ngspice(run_dir, deck)
     table = waveform.read_table(run_dir / "waves.txt")
     return table, log, edges
@@ -86,13 +83,13 @@ def trim_search(run_dir, vdd, corner):
 
 def sleep_bias(run_dir, vdd, state):
     """VSSA, bitline and RBL voltages of the array asleep in the given state, from the sleep solve."""
-    from icemargin import sleep_solve
     return sleep_solve.solve(run_dir, vdd, state.bits)
 
 
 def sleep_figures(table, log, state, vdd, solved):
     """Cells held through the sleep, and VSSA settled when the sleep window opened."""
-    problems = check_cells(read_measures(log, "wake"), "wake", vdd, state)
+    problems = check_cells(read_measures(log, "wake"), "wake", vdd, state,
+                           waveform.value_at(table["time"], waveform.signal(table, "vssa"), WAKE_EDGE - 0.1e-9))
     for line in problems[:20]:
         print(f"miss: {line}", flush=True)
     rate = waveform.slope(table, "vssa", *SLEEP_SLOPE_WINDOW)
@@ -132,7 +129,10 @@ def run_macro(name, run_dir, vdd, corner):
     start_state = ArrayState(lambda r, c: 0)
     start_state.bits = dict(state.bits)
     table, log, edges = simulate(name, cycles, start_state, code, late, run_dir, vdd, corner, asleep=asleep)
-    problems = check_cells(read_measures(log, "start"), "start", vdd)
+    floor = 0.0
+    if asleep is not None:
+        floor = waveform.value_at(table["time"], waveform.signal(table, "vssa"), SLEEP_SLOPE_WINDOW[0])
+    problems = check_cells(read_measures(log, "start"), "start", vdd, floor=floor)
     if problems:
         raise BenchError(f"{problems[0]} ({len(problems)} in all)")
 

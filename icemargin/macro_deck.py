@@ -163,29 +163,57 @@ def flop_conditions(states, vdd, netlist=CONTROL_NETLIST):
         held, inverse = FLOP_STATE_NODES[kind]
         base = f"xdut.xcontrol.{instance}"
         lines.append(f".ic v({base}.{held})={vdd * value:.3f} v({base}.{inverse})={vdd * (1 - value):.3f} "
-                     f"v(xdut.{net.lower()})={vdd * value:.3f}")
+                     f"v(xdut.xcontrol.{net.lower()})={vdd * value:.3f}")
     return lines
 
 
-def initial_conditions(state, vdd, bitlines=None):
-    """Cells, dummy row, replica bits, bitlines and output latches; bitlines at VDD unless given."""
-    bitlines = bitlines or {}
+def idle_conditions(vdd):
+    """.ic lines that start the supplies and the decoder at their idle levels.
+
+    Without an operating point every other node starts at 0 V. The supplies then step at the first
+    time point, and the wordline drivers, whose inputs start low, lift every wordline until their
+    pre-inverters have risen. Awake this settles before the first edge, but in sleep the charge it
+    couples into the floating VSSA stays there.
+    """
+    lines = [f".ic v(vdd_macro)={vdd:.3f} v(vdd_drive)={vdd:.3f}"]
+    rows = [f"row{row}" for row in range(ROWS)] + ["rowr"]
+    lines += [f".ic v(xdut.xdecoder.{row}_sel)=0 v(xdut.xdecoder.{row}_sel_n)={vdd:.3f}" for row in rows]
+    lines.append(".ic " + " ".join(f"v(xdut.xdecoder.pre_{group}{code}_n)={vdd:.3f}"
+                                   for group in ("low", "high") for code in range(4))
+                 + f" v(xdut.xdecoder.pre_replica_n)={vdd:.3f}")
+    return lines
+
+
+def initial_conditions(state, vdd, solved=None):
+    """Cells, dummy row, replica bits, bitlines and output latches.
+
+    Awake, a cell's nodes sit at the rails and the bitlines at VDD. With solved, the sleep solve's
+    node voltages by their names in the array netlist, every one of those nodes starts where the
+    sleeping array holds it, because a 0 node starts at VSSA's bias, not at VSS.
+    """
+    solved = solved or {}
+    separator = array_separator()
+
+    def start(local, default):
+        return solved.get(local, default)
+
     lines = []
     for (row, column), bit in sorted(state.bits.items()):
         q, qb = cell_nodes(row, column)
-        lines.append(f".ic v({q})={vdd * bit:.3f} v({qb})={vdd * (1 - bit):.3f}")
-    separator = array_separator()
+        base = f"xcell_r{row}_c{column}{separator}"
+        lines.append(f".ic v({q})={start(base + 'q', vdd * bit):.4f} v({qb})={start(base + 'qb', vdd * (1 - bit)):.4f}")
     for column in range(COLUMNS):
-        base = f"xdut.xarray.xdummy_c{column}"
-        lines.append(f".ic v({base}{separator}q)={vdd:.3f} v({base}{separator}qb)=0")
-        bl = bitlines.get(f"bl{column}", vdd)
-        blb = bitlines.get(f"blb{column}", vdd)
-        lines.append(f".ic v(xdut.bl{column})={bl:.4f} v(xdut.blb{column})={blb:.4f}")
+        base = f"xdummy_c{column}{separator}"
+        lines.append(f".ic v(xdut.xarray.{base}q)={start(base + 'q', vdd):.4f} "
+                     f"v(xdut.xarray.{base}qb)={start(base + 'qb', 0.0):.4f}")
+        lines.append(f".ic v(xdut.bl{column})={start(f'bl{column}', vdd):.4f} "
+                     f"v(xdut.blb{column})={start(f'blb{column}', vdd):.4f}")
 
     # replica bits hold 0 against their qb tied to VDD
     for row in range(ROWS):
-        lines.append(f".ic v(xdut.xarray.xreplica_r{row}{separator}q)=0")
-    lines.append(f".ic v(xdut.rbl)={bitlines.get('rbl', vdd):.4f}")
+        base = f"xreplica_r{row}{separator}q"
+        lines.append(f".ic v(xdut.xarray.{base})={start(base, 0.0):.4f}")
+    lines.append(f".ic v(xdut.rbl)={start('rbl', vdd):.4f}")
     for bit in range(8):
         base = f"xdut.xsense_b{bit}"
         lines.append(f".ic v({base}.hold)=0 v({base}.hold_b)={vdd:.3f}")
@@ -205,7 +233,7 @@ def vector_expression(name):
     return f"v(xdut.{name})"
 
 
-def write_deck(run_dir, name, stimulus, state, measure_times, vdd, corner, extra_conditions=(), bitlines=None):
+def write_deck(run_dir, name, stimulus, state, measure_times, vdd, corner, extra_conditions=(), solved=None):
     header = os.environ["SIGNOFF_HEADER"]
     netlists, setting, factor = wire_scaled(
         run_dir, corner, [os.environ["SIGNOFF_NETLIST"], CONTROL_NETLIST, MACRO_NETLIST])
@@ -236,7 +264,7 @@ def write_deck(run_dir, name, stimulus, state, measure_times, vdd, corner, extra
     ports = " ".join(p.lower() for p in ["CLK", "RST_N", "EN", "WE", "SLEEP"] + [f"A{i}" for i in range(5)]
                      + [f"D{i}" for i in range(8)] + OUTPUTS + [f"TRIM{i}" for i in range(3)])
     lines += ["", "* macro", f"xdut {ports} vdd_macro 0 icemargin_macro", "", "* stored pattern"]
-    lines += initial_conditions(state, vdd, bitlines)
+    lines += initial_conditions(state, vdd, solved)
     lines += list(extra_conditions)
 
     saves = " ".join(vector_expression(v) for v in SAVED) + " " + " ".join(f"v({q.lower()})" for q in OUTPUTS)
@@ -274,6 +302,8 @@ def write_deck(run_dir, name, stimulus, state, measure_times, vdd, corner, extra
         *cell_saves,
         "* Start from the .ic states without an operating point. At the cold corners the operating point",
         "* took over 2 minutes of gmin stepping, and RST_N holds the logic for 7 ns while the rest settles.",
+        "* An operating point with the sleeping array's nodes held ran gmin stepping for over 10 minutes",
+        "* at ff_1v98_m40, so a bench that starts asleep sets the supplies and the decoder as well.",
         "* Cap the step at 2 ns, a tenth of the clock period, because a 0.2 ns cap forced 100 steps a cycle",
         "* while nothing moved. Edges set their own steps, and readwrite took 3,276 points against 4,865.",
         f"tran 0.1n {stimulus.stop:.5e} 0 2n uic",
@@ -303,7 +333,9 @@ def run_ngspice(run_dir, deck):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}); see {log}")
-    for fatal in ("Error:", "error on line", "Timestep too small", "singular matrix"):
+    # A failed operating point goes on as a transient one, which leaves latches where it lands.
+    for fatal in ("Error:", "error on line", "Timestep too small", "singular matrix", "IC on non-existent node",
+                  "Transient op started"):
         if fatal.lower() in text.lower():
             raise BenchError(f"ngspice reported '{fatal}' on {deck.name}; see {log}")
     return text

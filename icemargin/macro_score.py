@@ -28,13 +28,19 @@ LAUNCHED = [f"ra{i}" for i in range(1, 5)] + ["sel", "sel_n"] + [f"wd{i}" for i 
 WORDLINES = [f"wl{row}" for row in range(ROWS)] + ["rwl"]
 
 
-def check_cells(values, label, vdd, state=None):
-    """Mid-rail cells, and cells that differ from the expected state."""
+def check_cells(values, label, vdd, state=None, floor=0.0):
+    """Mid-rail cells, and cells that differ from the expected state.
+
+    floor is the cells' source rail, VSSA, which sits at its retention bias in sleep; the levels
+    are taken between it and VDD.
+    """
+    if not 0.0 <= floor < vdd / 2:
+        raise BenchError(f"the cells' source rail at {floor:.3f} V leaves no room to tell their levels")
     problems = []
     for row in range(ROWS):
         for column in range(COLUMNS):
-            q = waveform.logic_level(values[f"{label}_r{row}_c{column}_q"], vdd)
-            qb = waveform.logic_level(values[f"{label}_r{row}_c{column}_qb"], vdd)
+            q = waveform.logic_level(values[f"{label}_r{row}_c{column}_q"] - floor, vdd - floor)
+            qb = waveform.logic_level(values[f"{label}_r{row}_c{column}_qb"] - floor, vdd - floor)
             if q is None or qb is None or q == qb:
                 problems.append(f"{label}: cell r{row} c{column} sits mid-rail or unresolved")
                 continue

@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
-REPLICA_ON_RWL = 2
+REPLICA_ON_RWL = 8
 
 HERE = Path(__file__).resolve().parent
 

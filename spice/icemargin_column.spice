@@ -14,7 +14,7 @@ xmux_blb1_n BLB1 SEL DLB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 
 xmux_blb1_p BLB1 SEL_N DLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 
 * data inverter
-xdata_inv_p d_n D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+xdata_inv_p d_n D VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.34 as=0.34 pd=3.06 ps=3.06 $ hvt at 1.5 times the width, because it leaks with the supply across it while D is high; a minimum-length pfet_01v8 leaks 44 nA here at ff, 1.98 V, 85 C
 xdata_inv_n d_n D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 
 * write driver, DL side

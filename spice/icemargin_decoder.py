@@ -15,7 +15,7 @@ HERE = Path(__file__).resolve().parent
 def device(name, drain, gate, source, bulk, kind, width, length, reason=""):
     area = round(width * DIFFUSION_UM, 4)
     perimeter = round(2 * width + 2 * DIFFUSION_UM, 3)
-    model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
+    model = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8", "ph": "sky130_fd_pr__pfet_01v8_hvt"}[kind]
     line = (f"{name} {drain} {gate} {source} {bulk} {model} w={width} l={length} "
             f"ad={area} as={area} pd={perimeter} ps={perimeter}")
     return line + (f" $ {reason}" if reason else "")
@@ -25,12 +25,14 @@ def nand3(prefix, out, a, b, c, first):
     def why(text):
         return text if first else ""
     return [
-        device(f"x{prefix}_pa", out, a, "VDD", "VDD", "p", 0.84, 0.15, why("drives four NOR inputs and the predecode wire")),
-        device(f"x{prefix}_pb", out, b, "VDD", "VDD", "p", 0.84, 0.15),
-        device(f"x{prefix}_pc", out, c, "VDD", "VDD", "p", 0.84, 0.15),
-        device(f"x{prefix}_na", out, a, f"{prefix}_s1", "VSS", "n", 1.26, 0.15, why("three in series, so three times the unit width")),
-        device(f"x{prefix}_nb", f"{prefix}_s1", b, f"{prefix}_s2", "VSS", "n", 1.26, 0.15),
-        device(f"x{prefix}_nc", f"{prefix}_s2", c, "VSS", "VSS", "n", 1.26, 0.15),
+        device(f"x{prefix}_pa", out, a, "VDD", "VDD", "p", 1.26, 0.15,
+               why("drives four hvt NOR inputs and the predecode wire; on while idle, so no hvt")),
+        device(f"x{prefix}_pb", out, b, "VDD", "VDD", "p", 1.26, 0.15),
+        device(f"x{prefix}_pc", out, c, "VDD", "VDD", "p", 1.26, 0.15),
+        device(f"x{prefix}_na", out, a, f"{prefix}_s1", "VSS", "n", 1.68, 0.15,
+               why("three in series into four hvt NOR inputs, so four times the unit width")),
+        device(f"x{prefix}_nb", f"{prefix}_s1", b, f"{prefix}_s2", "VSS", "n", 1.68, 0.15),
+        device(f"x{prefix}_nc", f"{prefix}_s2", c, "VSS", "VSS", "n", 1.68, 0.15),
     ]
 
 
@@ -38,13 +40,17 @@ def row(prefix, out, low_n, high_n, first, driver_n=1.89, driver_n_reason=""):
     def why(text):
         return text if first else ""
     return [
-        device(f"x{prefix}_nor_pa", f"{prefix}_nor_s", low_n, "VDD", "VDD", "p", 1.68, 0.15, why("two in series against one NMOS")),
-        device(f"x{prefix}_nor_pb", f"{prefix}_sel", high_n, f"{prefix}_nor_s", "VDD", "p", 1.68, 0.15),
-        device(f"x{prefix}_nor_na", f"{prefix}_sel", low_n, "VSS", "VSS", "n", 0.42, 0.15),
-        device(f"x{prefix}_nor_nb", f"{prefix}_sel", high_n, "VSS", "VSS", "n", 0.42, 0.15),
-        device(f"x{prefix}_pre_p", f"{prefix}_sel_n", f"{prefix}_sel", "VDD", "VDD", "p", 1.26, 0.15, why("taper of about 3 to the driver")),
-        device(f"x{prefix}_pre_n", f"{prefix}_sel_n", f"{prefix}_sel", "VSS", "VSS", "n", 0.63, 0.15),
-        device(f"x{prefix}_drv_p", out, f"{prefix}_sel_n", "VDD", "VDD", "p", 3.78, 0.15, why("32 access gates and 54 um of wire")),
+        device(f"x{prefix}_nor_pa", f"{prefix}_nor_s", low_n, "VDD", "VDD", "ph", 2.52, 0.15,
+               why("two in series against one NMOS, hvt at 1.5 times the width")),
+        device(f"x{prefix}_nor_pb", f"{prefix}_sel", high_n, f"{prefix}_nor_s", "VDD", "ph", 2.52, 0.15),
+        device(f"x{prefix}_nor_na", f"{prefix}_sel", low_n, "VSS", "VSS", "n", 0.63, 0.15,
+               why("drops the row as fast as before the wider driver stage")),
+        device(f"x{prefix}_nor_nb", f"{prefix}_sel", high_n, "VSS", "VSS", "n", 0.63, 0.15),
+        device(f"x{prefix}_pre_p", f"{prefix}_sel_n", f"{prefix}_sel", "VDD", "VDD", "p", 1.89, 0.15, why("taper of about 3 to the driver")),
+        device(f"x{prefix}_pre_n", f"{prefix}_sel_n", f"{prefix}_sel", "VSS", "VSS", "n", 1.26, 0.15,
+               why("pulls down the wider hvt driver gate")),
+        device(f"x{prefix}_drv_p", out, f"{prefix}_sel_n", "VDD", "VDD", "ph", 5.67, 0.15,
+               why("32 access gates and 54 um of wire, hvt at 1.5 times the width")),
         device(f"x{prefix}_drv_n", out, f"{prefix}_sel_n", "VSS", "VSS", "n", driver_n, 0.15,
                driver_n_reason or why("pulls the row down as fast as the precharge waits for")),
     ]
@@ -59,12 +65,17 @@ def decoder():
         "",
         f".subckt icemargin_decoder {' '.join(ports)}",
         "",
+        "* Every PMOS that is off with the supply across it while idle is pfet_01v8_hvt, 1.5 times as wide",
+        "* for the same drive. A minimum-length pfet_01v8 leaks about 52 nA a micron there at ff, 1.98 V",
+        "* and 85 C, and pfet_01v8_hvt about 66 pA.",
+        "",
         "* address complements",
     ]
     for bit in range(1, 5):
-        reason = "one NAND3 pair of gates per predecode line" if bit == 1 else ""
-        lines.append(device(f"xinv_ra{bit}_p", f"ra{bit}_n", f"RA{bit}", "VDD", "VDD", "p", 0.84, 0.15, reason))
-        lines.append(device(f"xinv_ra{bit}_n", f"ra{bit}_n", f"RA{bit}", "VSS", "VSS", "n", 0.42, 0.15))
+        lines.append(device(f"xinv_ra{bit}_p", f"ra{bit}_n", f"RA{bit}", "VDD", "VDD", "ph", 1.26, 0.15,
+                            "hvt at 1.5 times the width" if bit == 1 else ""))
+        lines.append(device(f"xinv_ra{bit}_n", f"ra{bit}_n", f"RA{bit}", "VSS", "VSS", "n", 0.42, 0.15,
+                            "one NAND3 pair of gates per predecode line" if bit == 1 else ""))
 
     # predecoders: low pair RA2:RA1, high pair RA4:RA3, gated by WLEN
     for group, (lo, hi) in (("low", (1, 2)), ("high", (3, 4))):

@@ -10,8 +10,23 @@ xdecoder RA1 RA2 RA3 RA4 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 
 * array with replica column and dummy row
 xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL RBL VDD VSSA VSS icemargin_array
 
-* array source rail to VSS, open in sleep
-xfooter VSSA SLEEP_N VSS icemargin_footer
+* footer, one slice a column, joining VSSA to VSS while awake
+xfooter_c0 VSSA SLEEP_N VSS icemargin_footer
+xfooter_c1 VSSA SLEEP_N VSS icemargin_footer
+xfooter_c2 VSSA SLEEP_N VSS icemargin_footer
+xfooter_c3 VSSA SLEEP_N VSS icemargin_footer
+xfooter_c4 VSSA SLEEP_N VSS icemargin_footer
+xfooter_c5 VSSA SLEEP_N VSS icemargin_footer
+xfooter_c6 VSSA SLEEP_N VSS icemargin_footer
+xfooter_c7 VSSA SLEEP_N VSS icemargin_footer
+xfooter_c8 VSSA SLEEP_N VSS icemargin_footer
+xfooter_c9 VSSA SLEEP_N VSS icemargin_footer
+xfooter_c10 VSSA SLEEP_N VSS icemargin_footer
+xfooter_c11 VSSA SLEEP_N VSS icemargin_footer
+xfooter_c12 VSSA SLEEP_N VSS icemargin_footer
+xfooter_c13 VSSA SLEEP_N VSS icemargin_footer
+xfooter_c14 VSSA SLEEP_N VSS icemargin_footer
+xfooter_c15 VSSA SLEEP_N VSS icemargin_footer
 
 * replica timing
 xreplica RBL PCH_N TRIM0 TRIM1 TRIM2 TAP LAST VDD VSS icemargin_replica

@@ -276,7 +276,21 @@ def test_flop_states_reach_the_slave_latch():
     assert deck.flop_of("sleep_q", netlist) == ("x21", "sky130_fd_sc_hd__dfrtp_1")
     lines = deck.flop_conditions({"sleep_q": 1, "reset_sync_0": 0}, 1.8, netlist)
     assert lines[0] == (".ic v(xdut.xcontrol.x21.a_1108_47#)=1.800 v(xdut.xcontrol.x21.a_1283_21#)=0.000 "
-                        "v(xdut.sleep_q)=1.800")
+                        "v(xdut.xcontrol.sleep_q)=1.800")
     assert "x19.a_1108_47#)=0.000" in lines[1]
     with pytest.raises(stimuli.BenchError, match="no flip-flop"):
         deck.flop_of("net16", netlist)
+
+
+def test_check_cells_in_sleep_takes_levels_above_vssa():
+    vdd, vssa = 1.98, 0.55
+    state = stimuli.ArrayState(lambda r, c: (r + c) % 2)
+    asleep = measures(lambda r, c: vssa + (vdd - vssa) * ((r + c) % 2),
+                      lambda r, c: vssa + (vdd - vssa) * (1 - (r + c) % 2))
+    assert len(scoring.check_cells(asleep, "end", vdd, state)) == 256
+    assert scoring.check_cells(asleep, "end", vdd, state, floor=vssa) == []
+    flipped = dict(asleep)
+    flipped["end_r0_c1_q"], flipped["end_r0_c1_qb"] = vssa, vdd
+    assert len(scoring.check_cells(flipped, "end", vdd, state, floor=vssa)) == 1
+    with pytest.raises(stimuli.BenchError):
+        scoring.check_cells(asleep, "end", vdd, state, floor=1.2)

@@ -155,12 +155,13 @@ def run_model_bench(tmp_path, body):
 
 
 MODEL_BENCH = """
-    logic CLK = 0, RST_N = 0, EN = 0, WE = 0;
+    logic CLK = 0, RST_N = 0, EN = 0, WE = 0, SLEEP = 0;
     logic [4:0] A = 0;
     logic [7:0] D = 0;
     logic [2:0] TRIM = 0;
     wire [7:0] Q;
-    icemargin_model dut (.CLK(CLK), .RST_N(RST_N), .EN(EN), .WE(WE), .A(A), .D(D), .TRIM(TRIM), .Q(Q));
+    icemargin_model dut (.CLK(CLK), .RST_N(RST_N), .EN(EN), .WE(WE), .SLEEP(SLEEP), .A(A), .D(D), .TRIM(TRIM),
+                         .Q(Q));
     always #10 CLK = ~CLK;
 
     task automatic edge_then(input string label);
