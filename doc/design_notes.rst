@@ -162,3 +162,28 @@ Hold bench cost
 ---------------
 
 The hold bench first took about 8 CPU-seconds a sample. signoff's runs set ngspice's compatibility mode (``ngbehavior=hsa``), in which the same deck took 12.8 s against 1.8 s without it at 2 mV steps, and every sweep point solves the whole slice of 150 devices. The butterfly now steps by 10 mV (on 30 samples within 1.5 mV of 2 mV steps, but for one sample that read 54 mV low, on the safe side), and the sweeps return to the default junction floor once the bias is solved, which cut a four-sample run at tt_1v80_25 from 12.5 to 10.3 CPU-seconds.
+
+High-threshold pull-ups slowed the sense amplifier
+--------------------------------------------------
+
+With every idle-off PMOS of the sense amplifier on pfet_01v8_hvt at its old width, SAE to Q went from 0.60 to 0.70 ns at ss_1v62_85, and with the wordline-to-SAE time at 0.56 ns the access came out at 3.44 ns, over its 3.3 ns aim. A pfet_01v8_hvt drives about 0.68 times the current of a pfet_01v8 there, and CLK to the wordline had grown to 2.25 ns. Q is now the NAND of hold_b and set_n, so a 1 reaches Q one gate after the set decision, with a wider hold_b pull-up, set and reset pairs of 1.26 um, detectors widened at their old ratio and a 3 um tail driver. SAE to Q is now 0.40 to 0.42 ns at ss_1v62_85.
+
+Long-channel detector loaded the replica bitline
+------------------------------------------------
+
+A detector NMOS of L = 0.5 um, meant to raise its trip point, made RBL to the detector's output slower at ss_1v62_85 (0.074 to 0.081 ns), because its gate loads RBL. The detector went back to 0.42/0.15.
+
+Tap 0 on its own gate stretched the first code step
+---------------------------------------------------
+
+With tap 0 on its own NAND and taps 1 to 7 as clocked inverters on one shared node, the step from code 0 to code 1 was 0.23 ns at ss_1v62_85 against 0.15 ns for the others, because the seven inverters loaded that node. Splitting them over two nodes (taps 1 to 3 and 4 to 7), each with a keeper, brought the first step to 0.20 ns against 0.15 to 0.16 ns. The model's fit still takes every tap through the code-0 path, so its delays for codes 1 to 7 are about 0.05 ns short at ss_1v62_85. Code 0 is the code picked at every corner.
+
+Reads still swing the bitlines nearly fully
+-------------------------------------------
+
+With the wordline closed by a read's TAP, the supply current at tt_1v80_25 came out at 167.9 uA against the 120 uA aim, and the precharge after a read still draws 1.30 pC, as much as after a write. TAP reaches the wordline through two gates of the control logic (and2b_1, and3b_4) and the four stages of the decoder, about 0.94 ns at ss_1v62_85, long after the split is made. The wider sense amplifier adds 0.39 pC a read. The locked 180 uA row is met; the aim stays open.
+
+A sleeping start disturbed VSSA
+-------------------------------
+
+readwrite first started asleep from the solved bias with every other node at 0 V and no operating point. At ff_1v98_m40 VSSA rose from 546 mV to 1.04 V in the first picosecond and then sank for the whole microsecond at 2.4 nA, because the supplies stepped at the first time point and the wordline drivers, their inputs still low, lifted every wordline until their pre-inverters had risen. An operating point with the sleeping array's nodes held ran gmin stepping for over 10 minutes there instead. The bench now also starts the supplies, the decoder's predecode and row nodes, the data lines and the amplifiers' nodes at their idle levels, and the control's flip-flops by their latch nodes, whose first paths named the output nets one level too high, which ngspice warned of and ignored. A warning of an initial condition on a missing node now stops the bench.

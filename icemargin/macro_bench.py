@@ -10,9 +10,9 @@ from icemargin.macro_stimulus import (FIRST_ACCESS, INIT_EDGES, PERIOD, RESET_RE
 
 SPLIT_MINIMUM_MV = 90.0
 
-# VSSA's charging current, C dV/dt, when a sleep window opens
+# VSSA's charging current, C dV/dt, when the sleep window opens, 100 ns after the bench's start
 SLEEP_SETTLED_NA = 0.5
-SLEEP_SLOPE_WINDOW = (20e-9, 220e-9)
+SLEEP_SLOPE_WINDOW = (100e-9, 300e-9)
 
 # control registers of a bench that starts asleep: reset released, asleep, no access
 ASLEEP_FLOPS = {"reset_sync_0": 1, "reset_sync_1": 1, "sleep_q": 1, "access_q": 0}

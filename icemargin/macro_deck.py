@@ -172,10 +172,16 @@ def idle_conditions(vdd):
 
     Without an operating point every other node starts at 0 V. The supplies then step at the first
     time point, and the wordline drivers, whose inputs start low, lift every wordline until their
-    pre-inverters have risen. Awake this settles before the first edge, but in sleep the charge it
-    couples into the floating VSSA stays there.
+    pre-inverters have risen, and the data lines start low and pull the selected bitlines with them.
+    Awake this settles before the first edge, but in sleep the charge it couples into the floating
+    VSSA stays there.
     """
     lines = [f".ic v(vdd_macro)={vdd:.3f} v(vdd_drive)={vdd:.3f}"]
+
+    # data lines and amplifier nodes, precharged before the sleep and joined to the bitlines
+    for bit in range(8):
+        lines.append(f".ic v(xdut.dl{bit})={vdd:.3f} v(xdut.dlb{bit})={vdd:.3f} "
+                     f"v(xdut.xsense_b{bit}.sense_dl)={vdd:.3f} v(xdut.xsense_b{bit}.sense_dlb)={vdd:.3f}")
     rows = [f"row{row}" for row in range(ROWS)] + ["rowr"]
     lines += [f".ic v(xdut.xdecoder.{row}_sel)=0 v(xdut.xdecoder.{row}_sel_n)={vdd:.3f}" for row in rows]
     lines.append(".ic " + " ".join(f"v(xdut.xdecoder.pre_{group}{code}_n)={vdd:.3f}"

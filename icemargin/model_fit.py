@@ -16,7 +16,7 @@ PARAMETERS = [
     ("CLOCK_TO_ADDRESS_NS", "CLK to RA, SEL and SEL_N"),
     ("CLOCK_TO_DATA_NS", "CLK to WD"),
     ("CLOCK_TO_WLEN_NS", "CLK to WLEN rise"),
-    ("TAP_TO_WLEN_FALL_NS", "TAP to WLEN fall, the access clear"),
+    ("TAP_TO_WLEN_FALL_NS", "TAP to WLEN fall in a read"),
     ("CLOCK_TO_PCH_N_NS", "CLK to PCH_N rise"),
     ("RWL_TO_PCH_N_FALL_NS", "RWL fall to PCH_N fall"),
     ("CLOCK_TO_WREN_NS", "CLK to WREN rise in a write"),
