@@ -33,10 +33,13 @@ Ports
      - An access starts on the rising edge.
    * - RST_N
      - input
-     - Active low. Assertion is asynchronous and returns the control logic to idle (wordlines low, precharge on). Release is synchronised to CLK, and the first two rising edges after release are ignored. The array keeps its data, except in a word whose write was cut short.
+     - Active low. Assertion is asynchronous and returns the control logic to idle (wordlines low, precharge on, awake). Release is synchronised to CLK, and the first two rising edges after release are ignored. The array keeps its data, except in a word whose write was cut short.
    * - EN
      - input
      - Access enable, registered at the rising edge. Low means no access.
+   * - SLEEP
+     - input
+     - Retention request, registered at the rising edge. While the registered SLEEP is high no access starts, precharge is off, every wordline is low and the array's source rail rises to its retention bias. CLK may stop after one rising edge with SLEEP high. The first rising edge with SLEEP low wakes the macro, and an access may start on the next edge.
    * - WE
      - input
      - Write enable, registered at the rising edge. 1 writes D, 0 reads.
@@ -58,14 +61,14 @@ Ports
 
 Bit i of every word is stored in columns 2i (A[0] = 0) and 2i+1 (A[0] = 1) of the row that A[4:1] selects, as the value of the cell's left storage node.
 
-After RST_N falls, WLEN and WREN are low at once, and PCH_N and SAE are low once RWL and TAP have fallen. The address, data and WE registers are not reset, so an access cut short by reset never moves to another word. They load at every rising edge of CLK, in reset or not, so RA, WD, SEL and SEL_N are unknown after power-up until the first rising edge, and keep their values through a reset. Q is not reset either. It holds the last word read, and after power-up it is unknown until the first read.
+After RST_N falls, WLEN and WREN are low and SLEEP_N is high at once, and PCH_N and SAE are low once RWL and TAP have fallen. SLEEP is taken only from the third rising edge after release. The address, data and WE registers are not reset, so an access cut short by reset never moves to another word. They load at every rising edge of CLK, in reset or not, so RA, WD, SEL, SEL_N and READ are unknown after power-up until the first rising edge, and keep their values through a reset. Q is not reset either. It holds the last word read, and after power-up it is unknown until the first read.
 
-A, D, WE and EN may change from 0.5 ns after a rising edge of CLK, and must be stable 10 ns after it, half a cycle ahead of the next edge. The control logic's flow times its registers to these windows at the slow and fast corners (see Control logic).
+A, D, WE, EN and SLEEP may change from 0.5 ns after a rising edge of CLK, and must be stable 10 ns after it, half a cycle ahead of the next edge. The control logic's flow times its registers to these windows at the slow and fast corners (see Control logic).
 
 Operation
 ---------
 
-An access starts on the rising edge of CLK when EN is high. A, D and WE are registered on the same edge, and SEL and SEL_N come from one register with complementary outputs. The access register sets, PCH_N turns the bitline precharge off, and after three kit delay cells WLEN opens the addressed wordline and the replica wordline RWL together. In a read, the replica bitline fires a detector whose delay chain gives TAP at the code on TRIM. TAP raises SAE, the sense amplifiers resolve the data lines, and the set-reset latch behind each amplifier drives Q. In a write, the drivers pull the data line of each 0 low while WREN is high, and the access ends on LAST, the end of the chain, whatever TRIM says. TAP or LAST clears the access register, so WLEN falls, and precharge returns once RWL has fallen.
+An access starts on the rising edge of CLK when EN is high. A, D and WE are registered on the same edge, and SEL and SEL_N come from one register with complementary outputs. The access register sets, PCH_N turns the bitline precharge off, and after three kit delay cells WLEN opens the addressed wordline and the replica wordline RWL together. Eight replica bits on RWL pull the replica bitline down, and its detector fires a delay chain whose tap mux gives TAP at the code on TRIM. In a read, TAP and the registered read flag READ raise SAE in a driver beside the sense amplifiers, the amplifiers resolve the data lines, and the set-reset latch behind each amplifier drives Q. The same TAP closes WLEN through one gate of the control logic, so the wordline falls without waiting for the access register. In a write, the drivers pull the data line of each 0 low while WREN is high, READ holds SAE low, and the access ends on LAST, the end of the chain, whatever TRIM says. TAP or LAST clears the access register, and precharge returns once RWL has fallen.
 
 The diagram shows a read of word 1 (0xAA) and the write of 0x55 to the same word on the next access, traced from readwrite at tt_1v80_25 on the extracted array in the CI run by ``python3 -m icemargin.plots``. Each character is 0.1 ns, the scale gives the time after the clock edge, and a signal is drawn high above VDD/2. WL0 is the row that holds word 1, and DL0 and DLB0 are the data lines of bit 0. The testbench changes every input 0.5 ns after the edge (X).
 
@@ -139,6 +142,8 @@ Operating conditions
      - weakest write (slow access devices and write drivers, fast pull-up, cold)
 
 In this kit sf has faster NMOS and slower PMOS than tt, and fs the reverse. The combinations that these corners leave out are run as crossings (see Range crossings).
+
+The passives column sets the kit's resistor and capacitor devices, of which the macro has none, and it also sets the macro's wires. Every macro bench scales every capacitor of the extracted array, of the schematic blocks' estimated wires, of the routed control netlist and of the macro's own wires by 1.09 at high passives and 0.89 at low. These are the spread of a met2 line at minimum spacing over substrate in the kit's OpenRCX extraction rules (maximum and minimum against nominal, 1.088 and 0.893), the widest of the dense met1 and met2 wires that the array uses. Device capacitance follows the process corner by itself.
 
 Results by corner
 -----------------
@@ -231,6 +236,27 @@ The trim search picks code 0 at every corner, because the bitlines swing nearly 
 .. figure:: trim_by_corner.png
 
    Trim code and bitline split by corner, trim bench on the extracted array, CI run. Made by ``python3 -m icemargin.plots``.
+
+Sleep
+-----
+
+In deep sleep the microcontroller stops its clock and keeps the register file. The cells' NMOS sources sit on their own rail, VSSA, while the substrate and every tap stay on VSS. A footer of sixteen slices, one under each column, joins VSSA to VSS while the macro is awake. Each slice has a switch of two 5/0.15 nfet_01v8 fingers, 160 um for the array, and a clamp, a 0.42/1 pfet_01v8 whose source and n-well sit on VSSA and whose gate and drain sit on VSS. In sleep the switch opens and the cells' own leakage lifts VSSA until the clamp carries it, which cuts that leakage three ways: reverse body bias on every pull-down, a lower drain voltage across every off device, and a negative gate drive on every access device, whose wordline stays at VSS. Every PMOS of the periphery that is off with the supply across it while idle is a pfet_01v8_hvt, so the periphery leaks little awake or asleep, and it stays powered to hold the wordlines low and Q.
+
+Sleep is entered by holding SLEEP high at a rising edge. From that edge no access starts, whatever EN says, PCH_N turns the precharge off so the bitlines and RBL float, SLEEP_N opens the footer's switch, and CLK may stop. The first rising edge with SLEEP low closes the switch, which pulls VSSA to VSS well within the cycle, and the access offered on that edge is ignored. An access may start on the next edge. The cycle-level diagram below is drawn from the control logic's sequence, with an access in the cycle before the sleep and the clock stopped for the sleep itself:
+
+.. code-block:: text
+
+   edge      1         2         3         stopped 4         5         6
+   CLK       /~~\______/~~\______/~~\______  ...   /~~\______/~~\______/~~\______
+   SLEEP     ______/~~~~~~~~~~~~~~~~~~~~~~~ ~~~\__ ______________________________
+   PCH_N     ~~~~~~\____/~~~~~~~~~~~~~~~~~~ ~~~~~~ ~\_________/~~~~~\____________
+   WL        _/~~\_________________________ ______ ___________/~~\_______________
+   SLEEP_N   ~~~~~~~~~~~\__________________ ______ _/~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   VSSA      _____________/~~~~~~~~~~~~~~~~ ~~~~~~ ~~\___________________________
+
+Edge 1 performs the access offered before the sleep. Edge 2 takes SLEEP, and the accesses offered on edges 2, 3 and 4 are ignored. Edge 4 is the first with SLEEP low and wakes the macro, and edge 5 takes the first access. VSSA is drawn high for its bias, which it reaches only after microseconds. VSSA carries about 1.9 pF (extracted rail, the cells' junctions and the footer), and only the cells' leakage charges it, so it reaches its bias in tens of microseconds at ff and far more slowly at tt and cold. Its bias and every sleep figure therefore come from a solution of the sleeping array, its bitline paths and the footer at the bench's own corner (``icemargin/sleep_solve.py``), and each sleep bench starts from that solution and fails if VSSA's charging current, C dV/dt, exceeds 0.5 nA when its window opens.
+
+SLEEP_FIGURES_PENDING
 
 Access sequence
 ---------------
@@ -499,7 +525,7 @@ readwrite, the macro bench that runs the trim search, every access type and a re
 
 Every sample resolved and every row holds at the crossings. Two things differ from the corners. The write margin sigma at sf, -40 C is 54.9 mV against 41.5 to 42.2 mV at the corners, and its mean minus 4 sigma (478.5 mV) still lies far above the worst corner's. The sense offset sigma at ss, -40 C (5.58 mV) is the largest of all nine conditions, 0.03 mV above fs_1v62_m40. The smallest split of all, 1153.0 mV at fs, 85 C, is still more than twelve times the 90 mV limit.
 
-The macro has no resistor or capacitor of the kit. Its wire loads are the array's extracted capacitance, the routed control netlist's extracted net capacitance and the estimated wires of the periphery, none of which follows the corner's passives, so the crossing of passives against transistors moves nothing and was not run.
+The macro has no resistor or capacitor of the kit. Those crossing runs were made before the macro benches scaled their wires with the corner's passives, so their wires are nominal, and the crossing of passives against transistors was not run.
 
 Bit cell
 --------

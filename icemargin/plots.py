@@ -20,6 +20,7 @@ from matplotlib.patches import Rectangle  # noqa: E402
 
 from icemargin import plot_waves  # noqa: E402
 from icemargin.snm import SnmError, lobe_squares, read_butterfly, rotated  # noqa: E402
+from icemargin import macro_stimulus as stimuli  # noqa: E402
 from icemargin import waveform  # noqa: E402
 from icemargin.waveform import WaveformError  # noqa: E402
 
@@ -261,7 +262,9 @@ def plot_waveform(run, name, path):
     waves = Path(run) / "spec" / "readwrite" / WAVE_CORNER / "waves.txt"
     if not waves.is_file():
         raise PlotError(f"no readwrite waveform at {WAVE_CORNER}: {waves}")
-    arguments = [str(waves), str(path), "--start-ns", "165", "--stop-ns", "200", "--row", "0", "--bit", "0",
+    start = DIAGRAM_EDGES_NS[0][1] - 2.0
+    arguments = [str(waves), str(path), "--start-ns", f"{start:g}", "--stop-ns", f"{start + 35.0:g}", "--row", "0",
+                 "--bit", "0",
                  "--title", f"readwrite at {WAVE_CORNER} (extracted array), {name}\n"
                             "read word 1, write it back inverted"]
     try:
@@ -272,8 +275,17 @@ def plot_waveform(run, name, path):
         raise PlotError(f"plot_waves failed on {waves}")
 
 
-# read of word 1 and the write of its complement in readwrite, edges from the bench's first access
-DIAGRAM_EDGES_NS = (("read of word 1 (0xAA)", 167.0), ("write of 0x55 to word 1", 187.0))
+def readwrite_edge_ns(kind, word, data=None):
+    """Clock edge of readwrite's first cycle of this kind on this word, from its wake."""
+    for index, cycle in enumerate(stimuli.readwrite_cycles()):
+        if cycle.kind == kind and cycle.word == word and (data is None or cycle.data == data) and not cycle.label:
+            return (stimuli.WAKE_EDGE + stimuli.PERIOD * (index + 1)) * 1e9
+    raise PlotError(f"readwrite has no {kind} of word {word}")
+
+
+# read of word 1 and the write of its complement in readwrite
+DIAGRAM_EDGES_NS = (("read of word 1 (0xAA)", readwrite_edge_ns("read", 1)),
+                    ("write of 0x55 to word 1", readwrite_edge_ns("write", 1, 0x55)))
 DIAGRAM_ROWS = (("CLK", "clk"), ("A D WE EN", None), ("PCH_N", "pch_n"), ("WLEN", "wlen"), ("WL0", "wl0"),
                 ("RWL", "rwl"), ("SAE", "sae"), ("WREN", "wren"), ("DL0", "dl0"), ("DLB0", "dlb0"), ("Q0", "q0"))
 DIAGRAM_STEP_NS = 0.1

@@ -134,7 +134,8 @@ def test_array_gds_of_another_run_fails(tmp_path):
 
 def diagram_table(wlen_rise_ns):
     """Every diagram signal low, with CLK rising at each edge and WLEN at the given offset."""
-    time = [index * 0.05e-9 for index in range(int(200e-9 / 0.05e-9))]
+    stop_ns = max(edge_ns for _, edge_ns in plots.DIAGRAM_EDGES_NS) + 20.0
+    time = [index * 0.05e-9 for index in range(int(stop_ns * 1e-9 / 0.05e-9))]
     table = {"time": plots.np.array(time)}
     for _, vector in plots.DIAGRAM_ROWS:
         if vector:
