@@ -11,9 +11,11 @@ The array, with its replica column and dummy row, is drawn and extracted (capaci
    * - Run
      - What it is
    * - the CI run
-     - ``.ci/run`` in a clean clone at commit 2bb1b95 on 2026-12-26: ``signoff run`` on both configurations, whose sign-off took 201.3 CPU-minutes and 38.9 minutes of wall time on 8 cores
+     - ``.ci/run`` in a clean clone at commit CI_COMMIT on 2026-12-26: ``signoff run`` on both configurations, CI_RUN_COST
    * - the crossing runs
-     - ``signoff sim`` of one bench at one corner with ``--at``: the block benches with 100 samples on the decks and block netlists of the CI run at d2257c2 (equal file checksums, unchanged since), and readwrite on the tree of the CI run
+     - ``signoff sim`` of one bench at one corner with ``--at``: the block benches with 100 samples on the decks and block netlists of the CI run at d2257c2, before the sleep mode and the leaner read, and readwrite on the tree of the CI run at 2bb1b95; the sleep benches and readwrite from sleep on the tree of this CI run
+   * - the read path's block bench
+     - a deck of the read path alone (schematic array with estimated wires, decoder, eight columns and amplifiers) at ss_1v62_85 and tt_1v80_25, run while the read path was designed, before and after
    * - ``make cell``
      - the cell study, nominal devices on the schematic, no mismatch
    * - ``make gds``
@@ -148,7 +150,7 @@ The passives column sets the kit's resistor and capacitor devices, of which the 
 Results by corner
 -----------------
 
-The macro rows, from the CI run on the extracted array. Every macro bench runs the trim search at its own corner first and uses the code it picks. Access time is the worst over both checkerboards.
+The macro rows, from the CI run on the extracted array. Every macro bench runs the trim search at its own corner first and uses the code it picks. Access time and the wordline-to-SAE time are the worst over both checkerboards.
 
 .. list-table::
    :header-rows: 1
@@ -182,19 +184,26 @@ The macro rows, from the CI run on the extracted array. Every macro bench runs t
      - 0
      - 0
    * - Read access time, clock to data (ns)
-     - at most 5 at ss_1v62_85
-     - 2.39
-     - 3.76
-     - 1.71
-     - 2.88
-     - 3.06
+     - at most 5 at ss_1v62_85 (the project's 3.3 there)
+     - 2.01
+     - 3.21
+     - 1.44
+     - 2.48
+     - 2.54
    * - Bitline split at sense enable, trimmed code (mV)
      - at least 90
-     - 1418
-     - 1252
-     - 1595
-     - 1318
-     - 1276
+     - 571
+     - 431
+     - 1026
+     - 784
+     - 436
+   * - Selected wordline to SAE (ns)
+     - at most 0.58 at ss_1v62_85 (the project's)
+     - 0.328
+     - 0.506
+     - 0.247
+     - 0.413
+     - 0.423
    * - Trim code (stretch)
      - no limit
      - 0
@@ -214,9 +223,9 @@ Three rows hold at one corner only. From the CI run:
      - Result
      - Source
    * - Average supply current, 50 MHz, alternating read and write
-     - at most 180 uA
+     - at most 180 uA (the project's 120 uA, open)
      - tt_1v80_25
-     - 138.6 uA
+     - 168.1 uA
      - extracted array, routed control netlist
    * - Array standby current, with the bitlines' leakage (stretch)
      - at most 100 nA
@@ -226,16 +235,87 @@ Three rows hold at one corner only. From the CI run:
    * - Model access time against the transistors
      - within 10%
      - tt_1v80_25
-     - 0.83%
+     - 1.92%
      - model against the extracted array
 
 The supply current is taken over alternating writes and reads at 50 MHz, with the input drivers on their own supply. The standby current is the array supply (13.9 nA) and the bitline leakage through the access devices into the stored zeros (4.8 nA), fed by the precharge, averaged from 100 ns to 200 ns of a transient.
 
-The trim search picks code 0 at every corner, because the bitlines swing nearly fully before the wordline falls.
+The trim search picks code 0 at every corner. The worst bit's split passes 90 mV within about 0.14 ns of the selected wordline's 50% point at sf_1v62_85, and the shortest replica path, RWL, eight replica bits pulling RBL to the detector's trip and then five gates (detector, tap-0 NAND, TAP gate, and the SAE driver's NAND and inverter), takes 0.41 ns there and still 0.25 ns at ff_1v98_m40, so no code can fire before the split is made. The trim stays as the guard for a replica that fires early.
 
 .. figure:: trim_by_corner.png
 
    Trim code and bitline split by corner, trim bench on the extracted array, CI run. Made by ``python3 -m icemargin.plots``.
+
+Read path
+---------
+
+SAE is made beside the sense amplifiers from TAP and READ, and a read's TAP closes the wordline through one gate of the control logic. With eight replica bits on RWL in place of two and tap 0 on its own gate, the time from the selected wordline's 50% point to SAE's fell from 1.04 ns to 0.506 ns at ss_1v62_85, and the access time from 3.76 to 3.215 ns. Each macro bench prints the slowest wordline-to-SAE time over its reads, from the CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_1v80_25
+     - ss_1v62_85
+     - ff_1v98_m40
+     - sf_1v62_85
+     - fs_1v62_m40
+   * - checkerboard (ns)
+     - 0.328
+     - 0.506
+     - 0.247
+     - 0.413
+     - 0.423
+   * - checkerboard_inverse (ns)
+     - 0.326
+     - 0.506
+     - 0.247
+     - 0.412
+     - 0.422
+   * - readwrite (ns)
+     - 0.327
+     - 0.511
+     - 0.249
+     - 0.412
+     - 0.420
+
+The cut by stage, from a block bench of the read path (schematic array with estimated wires, decoder, eight columns and amplifiers; the earlier SAE gate is a copy of the kit's and2b_4), at code 0, in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - ss_1v62_85, before
+     - ss_1v62_85, after
+     - tt_1v80_25, before
+     - tt_1v80_25, after
+   * - Wordline to RBL at 50%
+     - 0.187
+     - 0.084
+     - 0.115
+     - 0.057
+   * - RBL to the detector's output
+     - 0.091
+     - 0.062
+     - 0.062
+     - 0.042
+   * - Detector's output to TAP
+     - 0.368
+     - 0.137
+     - 0.236
+     - 0.087
+   * - TAP to SAE
+     - 0.411
+     - 0.139
+     - 0.272
+     - 0.096
+   * - Wordline to SAE
+     - 1.057
+     - 0.422
+     - 0.685
+     - 0.282
+
+Eight replica bits cut about 0.13 ns at ss_1v62_85, two gates on light nodes in place of a pass gate and two inverters cut about 0.23 ns from the tap, and the driver beside the amplifiers in place of the control's and2b_4 and its routed wire cut about 0.27 ns. The wordline still falls about 0.9 ns after TAP at ss_1v62_85, through the control's two gates and the decoder's four stages, so the bitlines still swing nearly fully and the supply current at tt_1v80_25 is 168.1 uA against the 120 uA aim (design notes, "Reads still swing the bitlines nearly fully").
 
 Sleep
 -----
@@ -256,7 +336,140 @@ Sleep is entered by holding SLEEP high at a rising edge. From that edge no acces
 
 Edge 1 performs the access offered before the sleep. Edge 2 takes SLEEP, and the accesses offered on edges 2, 3 and 4 are ignored. Edge 4 is the first with SLEEP low and wakes the macro, and edge 5 takes the first access. VSSA is drawn high for its bias, which it reaches only after microseconds. VSSA carries about 1.9 pF (extracted rail, the cells' junctions and the footer), and only the cells' leakage charges it, so it reaches its bias in tens of microseconds at ff and far more slowly at tt and cold. Its bias and every sleep figure therefore come from a solution of the sleeping array, its bitline paths and the footer at the bench's own corner (``icemargin/sleep_solve.py``), and each sleep bench starts from that solution and fails if VSSA's charging current, C dV/dt, exceeds 0.5 nA when its window opens.
 
-SLEEP_FIGURES_PENDING
+The sleep figures below are from the CI run, on the extracted array with the routed control netlist and the rest of the periphery as schematics. readwrite starts every corner asleep from the solved bias with the clock stopped for 1 us, checks every cell before the waking edge, reads two words that the sleep held, and then runs its whole sequence:
+
+.. list-table::
+   :header-rows: 1
+
+   * - readwrite
+     - tt_1v80_25
+     - ss_1v62_85
+     - ff_1v98_m40
+     - sf_1v62_85
+     - fs_1v62_m40
+   * - VSSA bias (mV)
+     - 362.5
+     - 46.2
+     - 545.9
+     - 262.7
+     - 412.3
+   * - VSSA charging current when the sleep window opens (nA, at most 0.5)
+     - 0.239
+     - 0.141
+     - 0.379
+     - 0.279
+     - 0.368
+   * - Bit errors of the sleep and the first two reads after wake
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Footer drop in the reads and writes (mV, at most 20)
+     - 10.58
+     - 8.39
+     - 10.15
+     - 10.66
+     - 6.74
+
+VSSA is lowest at ss_1v62_85, where the footer's own switch, off but wide, leaks as much as the cells and holds VSSA at 46 mV. The array's supply current in sleep (cells and the bitline paths, from ``sleep_array``) is 3.48 nA at ff_1v98_m40 and 85 C, where VSSA sits at 363 mV and carries 1.98 pF, against 18.7 nA for the awake array there.
+
+The whole macro's current, awake and idle (EN low, clock stopped) and asleep, with every block on its own supply (``sleep_idle`` and ``sleep_macro``), in nA. The footer has no supply of its own, and the last row is the current that it carries from VSSA to VSS, which the array's row already counts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Idle, ff_1v98_m40 at 85 C
+     - Sleep, ff_1v98_m40 at 85 C
+     - Idle, tt_1v80_25
+     - Sleep, tt_1v80_25
+   * - Array
+     - 11.583
+     - 3.400
+     - 0.618
+     - 0.041
+   * - Precharge
+     - 5.627
+     - 0.342
+     - 0.027
+     - 0.002
+   * - Decoder
+     - 2.171
+     - 2.171
+     - 0.040
+     - 0.041
+   * - Column mux and write drivers
+     - 0.212
+     - 0.284
+     - 0.006
+     - 0.007
+   * - Sense amplifiers
+     - 2.952
+     - 3.871
+     - 0.081
+     - 0.086
+   * - Replica timing
+     - 1.275
+     - 1.065
+     - 0.042
+     - 0.042
+   * - SAE driver
+     - 0.117
+     - 0.117
+     - 0.001
+     - 0.001
+   * - Control logic
+     - 10.084
+     - 10.130
+     - 0.520
+     - 0.640
+   * - Whole macro
+     - 34.02
+     - 21.38
+     - 1.335
+     - 0.859
+   * - Footer, VSSA to VSS
+     - 14.683
+     - 2.429
+     - 0.622
+     - 0.035
+
+Awake and idle the macro drew 4.52 uA at ff_1v98_m40 and 85 C before its idle-off PMOS became high-threshold devices, 2.48 uA of it in the decoder and 1.47 uA in the sense amplifiers. In sleep the control logic's 53 kit cells, which must keep the sleep register, are now the largest part, so the 10 nA aim is not reached.
+
+The hold SNM in sleep is taken on one column's slice, 18 cells and one footer slice, which sets the same VSSA as the array because the footer is built of identical slices. Each sample solves its own bias with the cell under test on VSSA, then holds the cell at that bias for its butterfly, wordline low, in 10 mV steps (design notes, "Hold bench cost"):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean minus 4 sigma (mV, at least 100)
+   * - tt_1v80_25
+     - 585.9
+     - 29.70
+     - 467.1
+   * - ss_1v62_85
+     - 629.1
+     - 21.28
+     - 544.0
+   * - ff_1v98_m40
+     - 559.7
+     - 25.17
+     - 459.1
+   * - sf_1v62_85
+     - 436.4
+     - 30.67
+     - 313.7
+   * - fs_1v62_m40
+     - 329.1
+     - 18.91
+     - 253.5
+
+The worst is fs_1v62_m40, 253.5 mV, where slow NMOS hold the 0 side against fast pull-ups at the highest bias, 412 mV.
+
+One slice's clamp and 18 cells spread the bias far more than the whole array's sixteen slices and 288 cells would, so these sigmas are on the safe side. At -40 C the slice's bias depends on its starting guess (design notes, "Hold bias at -40 C depends on the starting guess"), and the rows start from 0.4 V, the side that costs hold SNM.
 
 Access sequence
 ---------------
@@ -525,6 +738,32 @@ readwrite, the macro bench that runs the trim search, every access type and a re
 
 Every sample resolved and every row holds at the crossings. Two things differ from the corners. The write margin sigma at sf, -40 C is 54.9 mV against 41.5 to 42.2 mV at the corners, and its mean minus 4 sigma (478.5 mV) still lies far above the worst corner's. The sense offset sigma at ss, -40 C (5.58 mV) is the largest of all nine conditions, 0.03 mV above fs_1v62_m40. The smallest split of all, 1153.0 mV at fs, 85 C, is still more than twelve times the 90 mV limit.
 
+The block benches at the crossings above ran before the sense amplifier's idle-off PMOS became high-threshold devices. sense_offset ran again at three crossings on the present amplifier, 100 samples each on the tree of this CI run: 5.87 mV at sf, 1.62 V, -40 C, 5.26 mV at fs, 1.62 V, 85 C and 5.85 mV at ss, 1.62 V, -40 C, against 5.40 to 5.84 mV at the five corners in the CI run. The largest, at sf and -40 C, is the largest of all eight conditions.
+
+The sleep benches ran once at the same crossings, outside CI, on the tree of the CI run (extracted array, one run each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - sleep_array, array current in sleep
+     - VSSA bias
+     - readwrite from sleep
+   * - sf, 1.62 V, -40 C
+     - 0.0028 nA
+     - 467.6 mV
+     - stopped: VSSA still charging at 1.245 nA when the sleep window opened
+   * - fs, 1.62 V, 85 C
+     - 5.91 nA, over the 5 nA of the row at ff_1v98_m40
+     - 389.6 mV
+     - stopped: VSSA still charging at 0.762 nA when the sleep window opened
+   * - ss, 1.62 V, -40 C
+     - 0.0034 nA
+     - 458.9 mV
+     - not run to its end: its ngspice was ended by the kernel's out-of-memory killer while other runs shared the machine
+
+Two things fail at the crossings. At fs and 85 C, where the PMOS are fast and hot, the cells' pull-ups leak 5.74 nA asleep, and VSSA's bias cannot cut a pull-up's leakage by much, so the array's sleep current passes the 5 nA that the project holds at ff_1v98_m40 and 85 C. It is listed here and not mended. readwrite, started asleep at the crossings, stopped at its own check that VSSA has settled (0.5 nA): the solve that sets its start leaves out the data lines and the amplifiers, and the start's first picoseconds disturb the floating bitlines through the control's gates and the amplifiers, which drift back at the crossing's leakage. Starting those gates and the amplifiers at their sleeping levels as well brought fs at 85 C from 0.762 to 0.607 nA in one trial run, which is not yet in the bench. At the five corners readwrite settles at 0.141 to 0.379 nA.
+
 The macro has no resistor or capacitor of the kit. Those crossing runs were made before the macro benches scaled their wires with the corner's passives, so their wires are nominal, and the crossing of passives against transistors was not run.
 
 Bit cell
@@ -577,10 +816,12 @@ The array is drawn by ``layout/icemargin_array.py`` (``make gds``) under the kit
      - 2.840 um x 3.675 um
      - 10.44 um2
    * - Array, 17 x 17 cells with straps, labels and edges
-     - 51.08 um x 63.305 um
-     - 3233.6 um2, against a budget of 5,000 um2
+     - 51.21 um x 63.305 um
+     - 3241.8 um2, against a budget of 5,000 um2
 
-``make layout`` (``signoff run signoff/icemargin_array.toml``) finds no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match of 2,304 devices, and 1,000 fF of extracted wiring capacitance in all (about 10 to 12 fF on a bitline, 15 fF on a wordline and 26 fF on RWL). Its own read bench reads rows 0 and 15 of the extracted array at every corner with no bit error. The array configuration passed in the CI run.
+``make layout`` (``signoff run signoff/icemargin_array.toml``) finds no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match of 2,304 devices with VSSA and VSS apart, and 1,395 fF of extracted wiring capacitance in all (13.9 to 14.2 fF on a bitline, 14.8 fF on RBL, 16 fF on a wordline and 28.5 fF on RWL). Its own read bench reads rows 0 and 15 of the extracted array at every corner with no bit error. The array configuration passed in the CI run.
+
+The pull-down sources of every cell, replica bit and dummy cell reach a met1 VSSA rail of their own in each row, 1.08 um tall, which runs left through nine vias a row to a 1.2 um met2 VSSA strap along the array's left edge, the outermost shape there, so that the footer can join it over its whole height. VSSA carries 411 fF of wire (168 fF of it to VSS) besides the cells' junctions. A met2 VSS shield, 0.14 um wide, runs along all seventeen column edges, BL15 beside RBL included, tied to the substrate tap rails every second row, and the bitlines narrow to 0.14 um between their via pads to make room for it. ``layout/bitline_coupling.py`` reads every bitline's coupling from the extracted array. The largest share of a bitline's wire capacitance on another column's bitline or RBL fell from 46.1% to 4.98%, and what is left comes from the met1 landing pads, 0.24 um apart across each column edge. The shield and the VSSA rail add about 1.9 fF to each bitline.
 
 .. figure:: cell_layout.png
 
@@ -604,17 +845,17 @@ Every parameter is fitted from block simulations at the bench's own corner, and 
      - Circuit
      - Parameters at tt_1v80_25
    * - model_control
-     - the routed control netlist, with the periphery as its load and RBL driven
-     - CLK to WLEN 1.030 ns, CLK to PCH_N 0.642 ns, CLK to RA and SEL 0.604 ns, CLK to WD 0.510 ns, TAP to SAE 0.241 ns, TAP to WLEN fall 0.498 ns
+     - the routed control netlist and the SAE driver, with the periphery as its load and RBL driven
+     - CLK to WLEN 1.097 ns, CLK to PCH_N 0.660 ns, CLK to RA and SEL 0.615 ns, CLK to WD 0.490 ns, TAP to SAE 0.097 ns through the SAE driver, TAP to WLEN fall 0.272 ns
    * - model_core
      - decoder, extracted array, precharge, columns, replica and amplifiers, driven as the control drives them
-     - WLEN to wordline 0.316 ns (column 0) and 0.326 ns (column 15), WLEN to RWL 0.340 ns, bitline and data-line capacitance 91.5 fF, 2 replica cells into 32.2 fF, detector at 0.685 V plus 0.061 ns, taps 0.171, 0.247, 0.319, 0.392, 0.464, 0.535, 0.608, 0.679 ns for codes 0 to 7, write time 0.146 ns
+     - WLEN to wordline 0.316 ns (column 0) and 0.317 ns (column 15), WLEN to RWL 0.344 ns, bitline and data-line capacitance 75.0 fF, 8 replica cells into 69.9 fF, detector at 0.491 V plus 0.031 ns, taps 0.086, 0.177, 0.274, 0.372, 0.469, 0.567, 0.665, 0.762 ns for codes 0 to 7, write time 0.147 ns
    * - model_cell
      - one cell cut from the extracted array, both bitlines held at VDD
      - read current 140.2 uA
    * - model_sense
      - 16 amplifiers, one a split and data value
-     - SAE to Q 0.372 ns (falling) and 0.375 ns (rising) at a 1.79 V split, regeneration time constant 37.9 ps
+     - SAE to Q 0.258 ns (falling) and 0.247 ns (rising) at a 1.71 V split, regeneration time constant 40.2 ps
 
 In the CI run, at tt_1v80_25 with code 0:
 
@@ -626,23 +867,23 @@ In the CI run, at tt_1v80_25 with code 0:
      - Result
    * - Worst access time, model
      -
-     - 2.371 ns
+     - 2.041 ns
    * - Worst access time, extracted array with the routed control netlist
      -
-     - 2.390 ns
+     - 2.007 ns
    * - Worst error over the 128 bits that change
      - at most 10%
-     - 0.83%
+     - 1.92%
    * - Bench CPU (fit, trim search, model and transistor reads)
      -
-     - 8.0 CPU-minutes
+     - 9.7 CPU-minutes
 
-The model is faster than the transistors on every bit, by 0.35% to 0.83%. The planted sense-latch fault (latch pair at minimum size) moves the fitted regeneration time constant from 37.9 to 47.4 ps, in a run of the fit decks alone at tt_1v80_25 on a copy with the fault applied, while the model's access time moves by only 6 ps, because the split at SAE is about 0.9 V.
+The tap delays for codes 1 to 7 are about 0.05 ns short at ss_1v62_85, because the fit takes every tap through the code-0 gates (model/README.md). The planted sense-latch fault (latch pair at minimum size) moved the fitted regeneration time constant from 37.9 to 47.4 ps in a run of the fit decks alone at tt_1v80_25 on the first stage's amplifier, and it was not run again on this one.
 
 Control logic
 -------------
 
-The control logic (``rtl/icemargin_control.sv``) is synthesised onto sky130_fd_sc_hd with Yosys and placed and routed by the kit's stock OpenROAD flow (``make control``, ``flow/``), which places exactly the synthesised netlist. The cells that set the access sequence (the WLEN delay chain, the sequencing gates and the select register with its drivers) are kept as synthesised, the ports get no buffers, and the clock tree has three clkbuf_8 and no dummy load. Hold repair adds 16 dlygate4sd3_1 cells: 15 on the inputs A, D, WE and EN, because the inputs may change 0.5 ns after the edge at the pins while the clock reaches the registers through the tree, and one between the reset synchroniser and the access clear, for the access register's removal check. The routed netlist, with each net's extracted capacitance, is what every macro bench simulates. The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with every cell and wire derated by 5%. TAP, LAST and RWL are self-timed returns and the outputs drive analog blocks, so their timing is the access sequence above, measured on transistors.
+The control logic (``rtl/icemargin_control.sv``) is synthesised onto sky130_fd_sc_hd with Yosys and placed and routed by the kit's stock OpenROAD flow (``make control``, ``flow/``), which places exactly the synthesised netlist. The cells that set the access sequence (the WLEN delay chain, the sequencing gates and the select register with its drivers) are kept as synthesised, the ports get no buffers, and the clock tree has three clkbuf_8 and no dummy load. Hold repair adds 16 dlygate4sd3_1 cells: 15 on the inputs A, D, WE and SLEEP, because the inputs may change 0.5 ns after the edge at the pins while the clock reaches the registers through the tree, and one between the reset synchroniser and the access clear, for the access register's removal check. The sleep register clears on RST_N and takes SLEEP only once the synchroniser has released, the access register's input is EN and not SLEEP and not the sleep register, PCH_N is the OR of the access register, RWL and the sleep register, SLEEP_N is the sleep register through an inv_4, READ is the inverse of the registered WE, and WLEN is the AND of the access register and its delayed copy, gated off by a read's TAP through an and2b_1. The routed netlist, with each net's extracted capacitance, is what every macro bench simulates. The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with every cell and wire derated by 5%. TAP, LAST and RWL are self-timed returns and the outputs drive analog blocks, so their timing is the access sequence above, measured on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -652,20 +893,20 @@ The control logic (``rtl/icemargin_control.sv``) is synthesised onto sky130_fd_s
      - Result
    * - Worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 8.892 ns
+     - 8.636 ns
    * - Worst hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.114 ns
+     - 0.107 ns
    * - Detailed-route violations
      - 0
      - 0
    * - Cells, with the clock tree and hold buffers
      -
-     - 47
+     - 53
 
-The logic bench (logic_bench) is a self-checking Icarus testbench of the synthesised netlist, on the kit's functional cell models, around the real-number model with its committed parameters. It writes and reads every word, offers WE with EN low, writes and reads neighbouring words back to back, asserts RST_N in the middle of a read and of a write and then checks every other word, releases RST_N 1 ps after, 1 ps before and exactly at a rising edge of CLK and checks that the first two edges after release are ignored and the third performs its access, and runs 400 random cycles from a fixed seed against a reference memory. Q is checked 5 ns after every edge and again just before the next, and every cycle counts its WLEN pulses.
+The logic bench (logic_bench) is a self-checking Icarus testbench of the synthesised netlist, on the kit's functional cell models, around the real-number model with its committed parameters. It writes and reads every word, offers WE with EN low, writes and reads neighbouring words back to back, asserts RST_N in the middle of a read and of a write and then checks every other word, releases RST_N 1 ps after, 1 ps before and exactly at a rising edge of CLK and checks that the first two edges after release are ignored and the third performs its access, enters sleep right after a write and a read with accesses offered while asleep, stops the clock for 2 us in sleep and wakes with a write offered on the waking edge, wakes with an access on the very next edge, asserts RST_N in sleep with the clock running and with it stopped and checks every word after, and runs 400 random cycles from a fixed seed against a reference memory. While asleep it checks that SLEEP_N is low, PCH_N high and WLEN low. Q is checked 5 ns after every edge and again just before the next, and every cycle counts its WLEN pulses.
 
-The reset test (logic_reset) starts the same netlist from power-up with every register and input unknown, asserts RST_N, and samples every output each 0.25 ns against the port table's RST_N entry: WLEN and WREN low at once, PCH_N and SAE low once RWL and TAP have fallen, RA, WD, SEL and SEL_N known from the first rising edge of CLK, and Q known from the first read.
+The reset test (logic_reset) starts the same netlist from power-up with every register and input unknown, asserts RST_N, and samples every output each 0.25 ns against the port table's RST_N entry: WLEN and WREN low and SLEEP_N high at once, PCH_N and SAE low once RWL and TAP have fallen, RA, WD, SEL, SEL_N, READ and SLEEP_N known from the first rising edge of CLK, and Q known from the first read. It asserts RST_N the second time while the macro is asleep.
 
 .. list-table::
    :header-rows: 1
@@ -675,18 +916,18 @@ The reset test (logic_reset) starts the same netlist from power-up with every re
      - Result in the CI run
    * - logic_bench, failures
      - 0
-     - 0 over 320 read checks and 828 hold checks
+     - 0 over 363 read checks and 899 hold checks
    * - logic_reset, unknown outputs
      - 0
      - 0 over 1040 samples
-   * - fault_logic (the access register loads 1 in place of EN), caught by logic_bench
+   * - fault_logic (the access register ignores EN), caught by logic_bench
      - caught
      - caught, 303 failures
 
 Simulation cost
 ---------------
 
-Each macro bench runs its trim search and then its main run, one ngspice process at a time, on one thread, so its wall time is its CPU time. The table gives the minutes of each macro bench in the CI run, from the times of its run folder's files, where ``.ci/run`` ran six benches at once on an 8-core machine with 23 GB. The model bench took 8.0 CPU-minutes at tt_1v80_25 and the logic flow 1.0. A macro run holds 2.9 GB at its peak.
+Each macro bench runs its trim search and then its main run, one ngspice process at a time, on one thread, so its wall time is close to its CPU time. The table gives the minutes of each bench in the CI run, from the times of its run folder's files, where ``.ci/run`` ran six benches at once on an 8-core machine with 22 GB free. The sleep benches ran at ff_1v98_m40 and 85 C and at tt_1v80_25, and the hold bench's 100 samples at each corner add up to the figure given.
 
 .. list-table::
    :header-rows: 1
@@ -698,65 +939,71 @@ Each macro bench runs its trim search and then its main run, one ngspice process
      - sf_1v62_85
      - fs_1v62_m40
    * - trim
-     - 0.6
-     - 0.6
      - 0.7
-     - 0.5
-     - 0.6
-   * - readwrite
-     - 5.2
-     - 5.1
-     - 6.4
-     - 4.9
-     - 5.6
+     - 0.9
+     - 0.9
+     - 0.7
+     - 0.7
+   * - readwrite, from sleep
+     - 8.1
+     - 7.8
+     - 9.7
+     - 7.4
+     - 8.5
    * - checkerboard
-     - 12.8
-     - 12.1
-     - 16.2
-     - 11.7
-     - 14.0
+     - 15.5
+     - 15.3
+     - 20.4
+     - 15.5
+     - 16.7
    * - checkerboard_inverse
-     - 12.6
-     - 12.4
-     - 16.1
-     - 12.1
-     - 13.8
+     - 15.6
+     - 15.5
+     - 21.0
+     - 15.6
+     - 17.2
    * - supply_current
-     - 2.4
+     - 2.9
      -
      -
      -
      -
+   * - model
+     - 9.5
+     -
+     -
+     -
+     -
+   * - sleep_array, sleep_idle, sleep_macro
+     - 3.2
+     -
+     - 5.7 (85 C)
+     -
+     -
+   * - sleep_hold_snm, 100 samples
+     - 5.9
+     - 4.5
+     - 5.5
+     - 7.4
+     - 4.5
+   * - sense_offset, 100 samples
+     - 1.2
+     - 1.3
+     - 2.0
+     - 1.2
+     - 1.4
+   * - cell_snm and cell_write, 100 samples each
+     - 2.0
+     - 1.9
+     - 1.9
+     - 1.7
+     - 1.8
 
-readwrite took 4.9 CPU-minutes at ff, 1.62 V, 85 C, 5.0 at fs, 85 C, 6.6 at sf, -40 C and 6.0 at ss, -40 C, four runs at once. The block benches are far cheaper. Each crossing run took, in CPU-seconds for 100 samples on one thread (user and system time of the whole ``signoff sim``):
+CI_COST_PARAGRAPH
 
-.. list-table::
-   :header-rows: 1
+Every macro run holds 2.9 to 3.1 GB, and the cause is the kit's model, not the saved waveforms. Each nfet_01v8 and pfet_01v8 is a subcircuit whose 48 size bins are model cards with parameters that depend on the instance (the drain and source resistances from its width, and its mismatch term), so ngspice builds all 48 cards again for every instance, about 1.0 MB each: a deck of 200 such devices held 226 MB and one of 800 held 819 MB (one run each, tt, operating point only). With about 2,900 devices a macro run reaches 3 GB before its first time step, so the sign-off runs no more benches at once than the free memory holds at 3.5 GB each. A sign-off that shared the machine with other macro runs lost all five checkerboard_inverse runs to the kernel's out-of-memory killer, and was run again alone.
 
-   * - Bench
-     - sf, 1.62 V, -40 C
-     - fs, 1.62 V, 85 C
-     - ss, 1.62 V, -40 C
-     - ff, 1.62 V, 85 C
-   * - cell_snm
-     - 59.4
-     - 57.9
-     - 59.5
-     - 64.7
-   * - cell_write
-     - 37.4
-     - 36.2
-     - 34.7
-     - 39.1
-   * - sense_offset
-     - 74.2
-     - 70.4
-     - 71.3
-     - 73.2
-
-``.ci/run`` reads the shell's own account of its children's CPU time before and after the sign-off. The whole sign-off (both configurations, with the block benches at 100 samples, the model bench, the logic benches and flow, the planted faults, DRC, LVS and extraction) took 201.3 CPU-minutes and 38.9 minutes of wall time in the CI run. That is 1.3 CPU-minutes over the 200 that a 2-core machine can spend within CI's 120 minutes with room for the build, so the budget is not met. The CI run at ddad322, before the macro benches' tolerances were loosened, took 259.0 CPU-minutes. The routed control netlist costs each macro run about 30% more time than the synthesised one (design notes, "Routed control netlist costs macro run time"), and the CI run at d2257c2 on the synthesised netlist took 174.1.
-
-The macro benches cap the time step at 2 ns and let ngspice bypass devices whose voltages have not moved (design notes, "Macro runs over the CPU budget of a two-core machine"). The tolerances set in the macro benches moved the figures as the design notes record ("Routed control netlist costs macro run time").
+The macro benches cap the time step at 2 ns and let ngspice bypass devices whose voltages have not moved (design notes, "Macro runs over the CPU budget of a two-core machine"). The checkerboards grew by about a third against the CI run at 2bb1b95 (11.7 to 16.2 minutes), with the shielded array's 1,395 fF of wires against 1,000, the wider high-threshold periphery and the footer's sixteen slices. readwrite now also sleeps for 1 us before its cycles and solves the sleeping array first.
 
 Plots
 -----

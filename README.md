@@ -31,30 +31,45 @@ icemargin is a 256-bit single-port synchronous 6T SRAM macro on SKY130 (sky130A)
 
 ## Results
 
-The array is drawn and extracted (capacitance only), and every macro figure below is from the extracted array with the routed control netlist and its extracted wire loads, and the rest of the periphery as schematics with estimated wire loads. The cell margins and the sense offset are from the schematic. Every figure comes from the CI script (`.ci/run`, which runs `signoff run` on each configuration in signoff/) in a clean clone of commit 2bb1b95 on 2026-12-26. That run took 41 minutes of wall time on 8 cores, and its sign-off 201.3 CPU-minutes summed over every run. Both configurations end in SIGNOFF PASS.
+The array is drawn and extracted (capacitance only), and every macro figure below is from the extracted array with the routed control netlist and its extracted wire loads, and the rest of the periphery (footer and SAE driver included) as schematics with estimated wire loads, scaled with the corner's passives. The cell margins, the hold SNM and the sense offset are from the schematic. Every figure comes from the CI script (`.ci/run`, which runs `signoff run` on each configuration in signoff/) in a clean clone of commit CI_COMMIT on 2026-12-26, CI_COST_LINE
 
-| Figure | Specification | Result | Corner | Source |
+| Figure | Limit | Result | Corner | Source |
 |---|---|---|---|---|
 | Read SNM, mean minus 4 sigma | at least 60 mV, worst corner | 142.2 mV | sf_1v62_85 (worst) | schematic, 100 samples |
 | Write margin (bitline trip), mean minus 4 sigma | at least 150 mV, worst corner | 304.6 mV | fs_1v62_m40 (worst) | schematic, 100 samples |
-| Sense amplifier offset sigma, untrimmed | at most 12 mV | 5.55 mV | fs_1v62_m40 (worst) | schematic, 100 samples |
-| Bitline split at sense enable, trimmed code | at least 90 mV, every corner | 1252 mV at code 0 | ss_1v62_85 (worst) | extracted array |
+| Sense amplifier offset sigma, untrimmed | at most 12 mV | 5.84 mV | fs_1v62_m40 (worst) | schematic, 100 samples |
+| Bitline split at sense enable, trimmed code | at least 90 mV, every corner | 431.4 mV at code 0 | ss_1v62_85 (worst) | extracted array |
 | Checkerboard and inverse, 32 words at 50 MHz | zero bit errors, every corner | 0 | every corner | extracted array |
 | Write and read sequence (readwrite) | zero bit errors, every corner | 0 | every corner | extracted array |
-| Read access time, clock to data | at most 5 ns at ss_1v62_85 | 3.76 ns | ss_1v62_85 | extracted array |
-| Average supply current, 50 MHz, alternating read and write | at most 180 uA at typical | 138.6 uA | tt_1v80_25 | extracted array |
-| Array standby current, with the bitlines' leakage (stretch) | at most 100 nA | 18.7 nA | ff_1v98_m40 at 85 C | extracted array |
+| Read access time, clock to data | at most 5 ns at ss_1v62_85 | 3.215 ns | ss_1v62_85 | extracted array |
+| Average supply current, 50 MHz, alternating read and write | at most 180 uA at typical | 168.1 uA | tt_1v80_25 | extracted array |
+| Array standby current, awake, with the bitlines' leakage (stretch) | at most 100 nA | 18.7 nA | ff_1v98_m40 at 85 C | extracted array |
 | Read SNM, mean minus 5 sigma (stretch) | at least 60 mV | 118.4 mV | sf_1v62_85 (worst) | schematic, 100 samples |
-| Array area | at most 5,000 um2 (the plan's budget) | 3,233.6 um2 | | drawn layout |
-| Model access time against the transistors | within 10% at typical | 0.83% (2.371 ns against 2.390 ns) | tt_1v80_25 | model against the extracted array |
+| Model access time against the transistors | within 10% at typical | 1.92% (2.041 ns against 2.007 ns) | tt_1v80_25 | model against the extracted array |
 | Logic bench around the model, failures | 0 | 0 | | gate-level netlist in Icarus |
 | Reset test, unknown outputs | 0 | 0 | | gate-level netlist in Icarus |
-| Control logic setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 8.892 ns and 0.114 ns | ss 100 C 1.60 V, ff -40 C 1.95 V Liberty | routed, stock OpenROAD flow |
+| Control logic setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 8.636 ns and 0.107 ns | ss 100 C 1.60 V, ff -40 C 1.95 V Liberty | routed, stock OpenROAD flow |
 | Control logic detailed-route violations | 0 | 0 | | routed, stock OpenROAD flow |
 
-The sense offset sigma is 5.58 mV at the crossing of ss, 1.62 V and -40 C, outside CI (datasheet). The sign-off took 201.3 CPU-minutes, 1.3 over the 200 budget of a 2-core CI machine (datasheet, Simulation cost).
+The project's own rows for sleep and the leaner read gate like the specification's once met. One is open, and is listed in signoff/pending.
 
-signoff labels the macro rows "met on the schematic", because the periphery apart from the array and the control logic is schematic. The datasheet (doc/datasheet.rst) has every corner, the range crossings, the model's fitted parameters and the cost of each bench.
+| Figure | Limit | Result | Corner | Source |
+|---|---|---|---|---|
+| Bit errors after 1 us of sleep with the clock stopped, every cell and the first two reads after wake | 0 | 0 | every corner | extracted array |
+| Array supply current in sleep, cells and bitline paths | at most 5 nA (aim 3 nA) | 3.48 nA | ff_1v98_m40 at 85 C | extracted array |
+| Whole macro supply current, awake and idle (EN low, clock stopped) | at most 300 nA | 34.0 nA (4.52 uA before the high-threshold periphery) | ff_1v98_m40 at 85 C | extracted array, routed control |
+| Whole macro supply current in sleep | at most 30 nA (aim 10 nA) | 21.4 nA, 10.1 of it in the control logic | ff_1v98_m40 at 85 C | extracted array, routed control |
+| Hold SNM in sleep at the footer's own bias, mean minus 4 sigma | at least 100 mV | 253.5 mV | fs_1v62_m40 (worst) | schematic, 100 samples |
+| Footer drop during the reads and writes of readwrite | at most 20 mV | 10.66 mV | sf_1v62_85 (worst) | extracted array |
+| Selected wordline to SAE, 50% to 50% | at most 0.58 ns | 0.506 ns (1.04 ns before) | ss_1v62_85 | extracted array |
+| Read access time, leaner read | at most 3.3 ns | 3.215 ns (3.76 ns before) | ss_1v62_85 | extracted array |
+| Average supply current, leaner read | at most 120 uA | 168.1 uA, open (138.6 uA before) | tt_1v80_25 | extracted array |
+| Bitline coupling to another column's bitline or RBL | at most 10% of its wire capacitance | 4.98% (46% before) | | extracted array |
+| Array area | at most 5,000 um2 (the plan's budget) | 3,241.8 um2 | | drawn layout |
+
+VSSA sits at 363 mV in sleep at ff_1v98_m40 and 85 C, and between 46 mV (ss_1v62_85) and 546 mV (ff_1v98_m40) at the corners' own temperatures. The supply current grew with the wider high-threshold periphery and the shielded array, and the leaner read has not yet cut the bitlines' swing (design notes, "Reads still swing the bitlines nearly fully"). CI_BUDGET_LINE
+
+signoff labels the macro rows "met on the schematic", because the periphery apart from the array and the control logic is schematic. The datasheet (doc/datasheet.rst) has every corner, the sleep currents by block, the range crossings, the model's fitted parameters and the cost of each bench.
 
 ## The bit cell
 
@@ -85,7 +100,7 @@ make signoff    # the main job: signoff run on every configuration in signoff/
 make test       # the product tests
 ```
 
-`.ci/run` runs `make test` and then `signoff run` on every configuration, and prints the sign-off's CPU time summed over its runs. A macro bench holds about 3 GB, so the sign-off runs as many benches at once as there are cores, and no more than the free memory holds at 3.5 GB each.
+`.ci/run` runs `make test` and then `signoff run` on every configuration, and prints the sign-off's CPU time summed over its runs. A macro bench holds about 3 GB, because every nfet_01v8 and pfet_01v8 instance carries its own copy of the 48 size bins of its model (about 1 MB an instance), so the sign-off runs as many benches at once as there are cores, and no more than the free memory holds at 3.5 GB each. Run nothing else large beside it: a sign-off that shared the machine with other macro runs lost five benches to the kernel's out-of-memory killer.
 
 ## Ports
 
@@ -118,18 +133,18 @@ Bit i of every word is stored in columns 2i (A[0] = 0) and 2i+1 (A[0] = 1) of th
 | `make plots` | every datasheet plot in `doc/` from a sign-off run (`RUN`, by default `build/signoff/icemargin`) |
 | `make netlists` | types out the generated array and decoder netlists again from their scripts |
 | `make gds` | draws the array into `build/layout/icemargin_array.gds`, and the bit cell with two and with one pull-down finger a side |
-| `make layout` | `make gds`, then `signoff run` on `signoff/icemargin_array.toml` (DRC in KLayout's deck and Magic's full rules, LVS, capacitance extraction, the array's area and its read bench) |
+| `make layout` | `make gds`, then `signoff run` on `signoff/icemargin_array.toml` (DRC in KLayout's deck and Magic's full rules, LVS, capacitance extraction, the array's area, its read bench and its bitline coupling), then prints each bitline's coupling share |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file; the array and the decoder are generated by the scripts beside them |
-| layout/ | klayout.db script of the array, its read bench, and the script that plots the layout pictures |
+| layout/ | klayout.db script of the array, its read bench, the bitline coupling script, and the script that plots the layout pictures |
 | rtl/ | control logic |
 | model/ | real-number SystemVerilog model of the macro and its fitted parameters |
 | benches/ | ngspice decks of the block benches, and the Icarus testbenches of the control logic |
-| icemargin/ | margin extraction, waveform scoring, trim search, the macro bench runner, the model fit and bench, the logic benches and flow script, and the datasheet plots |
+| icemargin/ | margin extraction, waveform scoring, trim search, the macro benches (stimulus, deck writing and scoring apart), the sleep solve and sleep benches, the model fit and bench, the logic benches and flow script, and the datasheet plots |
 | flow/ | Yosys script, OpenROAD flow settings, constraints and hooks of the control logic |
 | signoff/ | the sign-off configurations (the macro, and the drawn array), the locked limits and the pending list |
 | tests/ | product tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |

@@ -1,6 +1,6 @@
 # icemargin real-number model
 
-The model describes the macro by its equations, in SystemVerilog that Icarus Verilog runs. `icemargin_model` has the macro's ports. It instantiates the synthesised control logic (build/control/icemargin_control_synth.v on the kit's functional cell models) and `icemargin_core_model`, which stands for the row decoder, the array with its replica column and dummy row, the precharge, the column mux and write drivers, the sense amplifiers and the replica timing. The kit's functional cell models have zero delay, so `icemargin_model` applies the control's own delays between the control and the core.
+The model describes the macro by its equations, in SystemVerilog that Icarus Verilog runs. `icemargin_model` has the macro's ports. It instantiates the synthesised control logic (build/control/icemargin_control_synth.v on the kit's functional cell models), the SAE driver as TAP and READ behind the fitted TAP_TO_SAE delays, and `icemargin_core_model`, which stands for the row decoder, the array with its replica column and dummy row, the precharge, the column mux and write drivers, the sense amplifiers and the replica timing. The kit's functional cell models have zero delay, so `icemargin_model` applies the control's own delays between the control and the core.
 
 Every timing value is a real parameter in `icemargin_model_params.svh`, which the fit writes from block simulations. The copy in this folder was written at tt_1v80_25. The model bench writes its own copy at its own corner and puts that folder first on the include path.
 
@@ -25,7 +25,7 @@ From Python, `icemargin.icarus.compile_sources` and `icemargin.icarus.run` do th
 | WLEN | input | Wordline enable. |
 | PCH_N | input | Precharge, active low. |
 | WREN | input | Write drivers enabled. |
-| SAE | input | Sense enable. |
+| SAE | input | Sense enable, TAP and READ from the SAE driver. |
 | TRIM[2:0] | input | Replica delay code. |
 | TAP, LAST | output | Replica tap at the code, and the last tap. |
 | RWL | output | Replica wordline. |
@@ -76,5 +76,6 @@ The bench then runs the trim search (the same function as every macro bench), re
 
 - The array is extracted with capacitance only, so a wordline is one node. WORDLINE_FAR_NS differs from WORDLINE_NEAR_NS only by the difference in when the split starts at columns 1 and 15.
 - DETECTOR_V is the RBL level at which the detector output starts to rise, not the detector's static trip point. RBL falls about 9 V/ns at tt, and DETECTOR_NS holds what the linear discharge leaves out.
-- The tap delays of codes 1 to 7 add the chain's delay from the detector to the tap to the tap mux and buffer delay measured at code 0.
-- The control delays are taken from one read and one write. The model applies the read's clear (TAP to WLEN fall) to writes as well.
+- The tap delays of codes 1 to 7 add the chain's delay from the detector to the tap to the tap gates' delay measured at code 0. Tap 0 has its own gate and taps 1 to 7 share two others, so these are about 0.05 ns short at ss_1v62_85.
+- The control delays are taken from one read and one write. The model applies the read's TAP to WLEN fall to writes as well, where WLEN really falls through the access register's clear on LAST.
+- The model has the SLEEP port and its control logic, and its core holds every cell through a sleep. VSSA, the footer and the retention bias are not modelled.
