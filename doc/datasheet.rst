@@ -11,7 +11,7 @@ The array, with its replica column and dummy row, is drawn and extracted (capaci
    * - Run
      - What it is
    * - the CI run
-     - ``.ci/run`` in a clean clone at commit CI_COMMIT on 2026-12-26: ``signoff run`` on both configurations, CI_RUN_COST
+     - ``.ci/run`` in a clean clone at commit 5414bd4 on 2026-12-26 with an empty HOME: ``signoff run`` on both configurations, whose sign-off took 293.7 CPU-minutes and 56.1 minutes of wall time on 8 cores
    * - the crossing runs
      - ``signoff sim`` of one bench at one corner with ``--at``: the block benches with 100 samples on the decks and block netlists of the CI run at d2257c2, before the sleep mode and the leaner read, and readwrite on the tree of the CI run at 2bb1b95; the sleep benches and readwrite from sleep on the tree of this CI run
    * - the read path's block bench
@@ -78,7 +78,7 @@ The diagram shows a read of word 1 (0xAA) and the write of 0x55 to the same word
    :literal:
    :start-line: 2
 
-Note that the write holds its wordline longer than the read, because it waits for LAST. CLK reaches VDD/2 about 0.2 ns after the source's edge, through the input buffer, and Q0 falls to the stored 0 about 2.4 ns after that and holds through the write.
+Note that the write holds its wordline longer than the read, because it waits for LAST. CLK reaches VDD/2 about 0.2 ns after the source's edge, through the input buffer, and Q0 falls to the stored 0 about 2.0 ns after that and holds through the write. In the read the wordline falls right after SAE rises, on TAP.
 
 .. figure:: readwrite.png
 
@@ -922,7 +922,7 @@ The reset test (logic_reset) starts the same netlist from power-up with every re
      - 0 over 1040 samples
    * - fault_logic (the access register ignores EN), caught by logic_bench
      - caught
-     - caught, 303 failures
+     - caught, 309 failures
 
 Simulation cost
 ---------------
@@ -999,7 +999,7 @@ Each macro bench runs its trim search and then its main run, one ngspice process
      - 1.7
      - 1.8
 
-CI_COST_PARAGRAPH
+``.ci/run`` reads the shell's own account of its children's CPU time before and after the sign-off. The whole sign-off (both configurations, with the block benches at 100 samples, the model bench, the logic benches and flow, the four planted faults, DRC, LVS and extraction) took 293.7 CPU-minutes and 56.1 minutes of wall time in the CI run, and the whole of ``.ci/run`` 57.3 minutes. That is 93.7 CPU-minutes over the 200 that a 2-core machine can spend within CI's 120 minutes with room for the build, so the budget is not met. The slowest single run, checkerboard_inverse at ff_1v98_m40, took 21.0 minutes against its 25-minute limit. The first stage's sign-off took 201.3 CPU-minutes in the CI run at 2bb1b95. The hold bench adds 27.7 minutes, the sleep benches 8.9, the longer readwrite about 14, and the checkerboards about 40.
 
 Every macro run holds 2.9 to 3.1 GB, and the cause is the kit's model, not the saved waveforms. Each nfet_01v8 and pfet_01v8 is a subcircuit whose 48 size bins are model cards with parameters that depend on the instance (the drain and source resistances from its width, and its mismatch term), so ngspice builds all 48 cards again for every instance, about 1.0 MB each: a deck of 200 such devices held 226 MB and one of 800 held 819 MB (one run each, tt, operating point only). With about 2,900 devices a macro run reaches 3 GB before its first time step, so the sign-off runs no more benches at once than the free memory holds at 3.5 GB each. A sign-off that shared the machine with other macro runs lost all five checkerboard_inverse runs to the kernel's out-of-memory killer, and was run again alone.
 

@@ -121,7 +121,7 @@ The plan was reviewed before design work, against the specification, the plan, t
      - CI did not fit a two-core machine. The sign-off took about 260 CPU-minutes, and readwrite at tt spent most of its time points on a 0.2 ns maximum step while nothing moved.
      - serious
      - The sign-off's total CPU time is held under 200 CPU-minutes, measured as a sum over its runs, with no row, corner, sample, cycle or check dropped and every figure compared before and after.
-     - The datasheet's cost table. The CI run on the synthesised control netlist took 174.1 CPU-minutes, summed by .ci/run over every run. With the routed control netlist it took 259.0, and 201.3 once the macro benches' tolerances were loosened, so the budget is missed by 1.3 CPU-minutes and stays open.
+     - The datasheet's cost table. The CI run on the synthesised control netlist took 174.1 CPU-minutes, summed by .ci/run over every run. With the routed control netlist it took 259.0, and 201.3 once the macro benches' tolerances were loosened. With sleep, the leaner read and the shielded array it took 293.7 CPU-minutes and 56.1 minutes of wall time on 8 cores (CI run at 5414bd4): the hold bench added 27.7, the sleep benches 8.9, readwrite from sleep about 14 and the checkerboards about 40. The budget is missed by 93.7 CPU-minutes, so a 2-core machine would need about 147 minutes, and C3 stays open.
    * - C4
      - The leakage figure left out a path. It was the array supply alone (13.48 nA at ff, 1.98 V and 85 C), while the precharged bitlines leak another 4.77 nA through 272 access devices into the stored zeros.
      - minor

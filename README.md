@@ -31,7 +31,7 @@ icemargin is a 256-bit single-port synchronous 6T SRAM macro on SKY130 (sky130A)
 
 ## Results
 
-The array is drawn and extracted (capacitance only), and every macro figure below is from the extracted array with the routed control netlist and its extracted wire loads, and the rest of the periphery (footer and SAE driver included) as schematics with estimated wire loads, scaled with the corner's passives. The cell margins, the hold SNM and the sense offset are from the schematic. Every figure comes from the CI script (`.ci/run`, which runs `signoff run` on each configuration in signoff/) in a clean clone of commit CI_COMMIT on 2026-12-26, CI_COST_LINE
+The array is drawn and extracted (capacitance only), and every macro figure below is from the extracted array with the routed control netlist and its extracted wire loads, and the rest of the periphery (footer and SAE driver included) as schematics with estimated wire loads, scaled with the corner's passives. The cell margins, the hold SNM and the sense offset are from the schematic. Every figure comes from the CI script (`.ci/run`, which runs `signoff run` on each configuration in signoff/) in a clean clone of commit 5414bd4 on 2026-12-26, with an empty HOME. That run took 57.3 minutes of wall time on 8 cores, and its sign-off 293.7 CPU-minutes summed over every run. The macro configuration ends in SIGNOFF OPEN with its one open row in signoff/pending, every fault caught, and the array configuration in SIGNOFF PASS.
 
 | Figure | Limit | Result | Corner | Source |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ The project's own rows for sleep and the leaner read gate like the specification
 | Bitline coupling to another column's bitline or RBL | at most 10% of its wire capacitance | 4.98% (46% before) | | extracted array |
 | Array area | at most 5,000 um2 (the plan's budget) | 3,241.8 um2 | | drawn layout |
 
-VSSA sits at 363 mV in sleep at ff_1v98_m40 and 85 C, and between 46 mV (ss_1v62_85) and 546 mV (ff_1v98_m40) at the corners' own temperatures. The supply current grew with the wider high-threshold periphery and the shielded array, and the leaner read has not yet cut the bitlines' swing (design notes, "Reads still swing the bitlines nearly fully"). CI_BUDGET_LINE
+VSSA sits at 363 mV in sleep at ff_1v98_m40 and 85 C, and between 46 mV (ss_1v62_85) and 546 mV (ff_1v98_m40) at the corners' own temperatures. The supply current grew with the wider high-threshold periphery and the shielded array, and the leaner read has not yet cut the bitlines' swing (design notes, "Reads still swing the bitlines nearly fully"). The sign-off's 293.7 CPU-minutes are over the 200 budget of a 2-core CI machine, on which it would need about 147 minutes (datasheet, Simulation cost).
 
 signoff labels the macro rows "met on the schematic", because the periphery apart from the array and the control logic is schematic. The datasheet (doc/datasheet.rst) has every corner, the sleep currents by block, the range crossings, the model's fitted parameters and the cost of each bench.
 
