@@ -13,7 +13,7 @@ JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/^MemAvailable:/ {print int($$2 
 export TMPDIR := /tmp
 export TERM ?= xterm
 
-.PHONY: all setup control netlists cell mc trim test signoff plots clean gds layout model
+.PHONY: all setup control netlists cell mc trim band test signoff plots clean gds layout model
 
 all: control
 
@@ -62,6 +62,12 @@ trim: setup control
 	  split=$$(awk -F, '$$1=="bitline_split"{print $$3}' build/trim/$$corner/spec/values.csv); \
 	  echo "| $$corner | $$code | $$split |"; \
 	done | tee build/trim/codes.md
+
+# solver band: the trim read at one corner with the macro decks' settings and with tight ones
+band: setup control
+	signoff sim $(CONFIG) trim --corner $(CORNER) --out build/band/$(CORNER)/macro
+	ICEMARGIN_SOLVER=tight signoff sim $(CONFIG) trim --corner $(CORNER) --out build/band/$(CORNER)/tight
+	$(PYTHON) -m icemargin.band build/band/$(CORNER)/macro/spec/trim/$(CORNER) build/band/$(CORNER)/tight/spec/trim/$(CORNER)
 
 # real-number model: fit from block runs at typical, and its access time against the extracted transistors
 model: setup control gds

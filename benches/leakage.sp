@@ -101,6 +101,11 @@ xdut bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 
 .csparam rail={vdd}
 
+* solver floors
+* Lower gmin and abstol as the sleep decks do, because the default gmin puts about 2 pA across
+* each junction at 1.98 V, as much as a cell device's true leakage at ff and 85 C.
+.options gmin=1e-15 abstol=1e-14
+
 .control
 set num_threads=1
 tran 1n 200n 0 1n

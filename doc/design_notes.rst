@@ -187,3 +187,63 @@ A sleeping start disturbed VSSA
 -------------------------------
 
 readwrite first started asleep from the solved bias with every other node at 0 V and no operating point. At ff_1v98_m40 VSSA rose from 546 mV to 1.04 V in the first picosecond and then sank for the whole microsecond at 2.4 nA, because the supplies stepped at the first time point and the wordline drivers, their inputs still low, lifted every wordline until their pre-inverters had risen. An operating point with the sleeping array's nodes held ran gmin stepping for over 10 minutes there instead. The bench now also starts the supplies, the decoder's predecode and row nodes, the data lines and the amplifiers' nodes at their idle levels, and the control's flip-flops by their latch nodes, whose first paths named the output nets one level too high, which ngspice warned of and ignored. A warning of an initial condition on a missing node now stops the bench.
+
+Time-outs that a busy machine tripped
+-------------------------------------
+
+Every macro bench had a 25-minute time-out, set from a quiet run in which the slowest checkerboard took 21.0 minutes. A clean clone's sign-off that shared its 8-core machine with two more macro runs took about 24 minutes a checkerboard, and five of the ten (both patterns at ff_1v98_m40 and fs_1v62_m40, and checkerboard_inverse at tt_1v80_25) were cut off at 25 minutes, so the sign-off failed on a sound design. Each bench's time-out is now at least twice its longest run on a loaded machine, the sign-off's own runs with one more macro run beside them, with room for a trim search that tries all eight codes. Each macro and sleep bench prints its own ``cpu_s`` and ``wall_s`` after its figures, and each macro deck ends with ``rusage all``, whose account (time points, rejected points, Newton iterations, setup, load, factor and solve time) the bench log prints for every ngspice run.
+
+Newton iterations follow the step, not the tolerances
+-----------------------------------------------------
+
+The sign-off's CPU was 93.7 CPU-minutes over its 200 budget, and about half the Newton iterations of every macro run would have closed the gap. Each lever was first measured on one checkerboard's account at tt_1v80_25. With the decks' settings the checkerboard took 12,449 time points, 2,823 of them rejected, and 63,640 iterations (6.61 an accepted point, about 5.1 a point with the rejected ones), with 976 s of analysis (load 629 s, factor 202 s, solve 29 s) and 14 s of setup, one run with three to six others beside it. The accepted points crowd into the access: about 120 of 150 a cycle fall in the 6.5 ns after the rising edge, about 27 at the falling edge where the inputs change, and 200 in the first 7 ns of reset.
+
+The tight run (reltol 1e-4, no bypass, a 10 ps step cap) of the trim read at tt_1v80_25 took 3.4 iterations a point, but on 4.6 times the points (1,804 against 395), so the high count a point comes from the long steps and not from the Newton tolerances. Every lever tried either moved nothing or widened the band:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Run
+     - Account against the decks' settings
+     - Outcome
+   * - Transient iteration limit 30 (itl4)
+     - trim read, tt_1v80_25
+     - the same 395 points, 82 rejected, 1,905 iterations
+     - the rejected points are truncation rejections, not Newton failures; not kept
+   * - Voltage floor 1 mV, current floor 1 nA
+     - trim read, ss_1v62_85
+     - 1,761 iterations against 1,850, the same CPU time
+     - not kept
+   * - Step cap 0.5 ns or 10 ns
+     - trim read and checkerboard, tt_1v80_25
+     - checkerboard 12,345 points against 12,449, falling edges moved up to 23 ps
+     - not kept
+   * - Trapezoidal integration, default truncation
+     - checkerboard, tt_1v80_25
+     - 9,068 points, 50,750 iterations, 791 s of analysis against 976 s
+     - the trim read's CLK to Q is 186 ps above the tight run against 41 ps; not kept
+   * - Input edges from a behavioural source, with no breakpoints
+     - checkerboard, tt_1v80_25
+     - 2,347 points
+     - the solver stepped past the 100 ps edges and the macro made 2 of its 64 accesses; not kept
+   * - An operating point in place of ``uic``
+     - trim read, tt_1v80_25 and ff_1v98_m40
+     - 61 CPU-seconds against 45 at tt; at ff_1v98_m40 not finished in 10 minutes
+     - not kept
+   * - A 2-core share of the machine against six runs at once
+     - trim read and checkerboard, tt_1v80_25
+     - analysis 31.4 s with one other run, 31.3 s with four, 32.4 s with five; checkerboard 976 s and 1,022 s
+     - fewer runs at once do not finish sooner; ``.ci/run`` keeps one run a core, as many as the memory holds
+
+The W, L and nf of every kit instance in the blocks, the extracted array and the kit's cell netlists are already plain numbers, so ngspice keeps only the used size bin: 300 nfet_01v8 took 252 MB with or without nf=1, and 319 MB with W written as an expression. The trim read and the main run in one ngspice process would save about 15 CPU-seconds of setup a bench, about 4 CPU-minutes in all, but the two runs start from different .ic states, which ngspice's control language cannot change between runs of one circuit. The budget stays missed, and the review's C3 row states the measured account.
+
+Leakage bench with the solver's junction floor
+----------------------------------------------
+
+The leakage bench ran with ngspice's default gmin, which puts 1 pS across every junction, about 2 pA at 1.98 V, as much as a cell device's true leakage at ff and 85 C. It printed 18.7 nA for the awake array at ff_1v98_m40 and 85 C, while sleep_idle, with gmin = 1e-15, printed 11.58 nA for the same array. The leakage bench now uses the sleep decks' floors (gmin = 1e-15, abstol = 1e-14), and prints 15.3 nA (11.58 nA of array supply and 3.75 nA of bitline leakage), so sleep and awake are compared on the same footing.
+
+Memory a macro run, and the size bins
+-------------------------------------
+
+The datasheet said that every kit MOS instance built all 48 size bins of its model, about 1.0 MB each. With W, L and nf as plain numbers on the instance line, which every block and netlist here has, ngspice keeps only the used bin, and an instance costs about 0.8 MB, most of it the copy of the kit's subcircuit body. A macro run still holds 3.1 GB, which only the kit's model files or ngspice could change.

@@ -233,18 +233,11 @@ def instance_name(cell_name, cell, kind, nodes, subckt_ports, directions, used):
     return candidate
 
 
-def build_netlist(json_path, top=None, port_order=None, cell_library=None, spef_path=None):
-    """Return the SPICE text of module top, with the kit cells it uses appended.
+def port_bits(module, top, port_order):
+    """Name every port bit, as in A0, and check the ports against the fixed order.
 
-    With spef_path, every net also gets its extracted capacitance, lumped to VSS.
+    Returns the pins on each bit and the direction of each pin.
     """
-    top = top or "icemargin_control"
-    port_order = list(port_order or CONTROL_PORTS)
-    library_path = cell_library or kit_cell_library()
-    library = read_cell_library(library_path)
-    module = load_module(json_path, top)
-
-    # name port bits
     bit_owner = {}
     port_direction = {}
     for name, port in module["ports"].items():
@@ -265,110 +258,127 @@ def build_netlist(json_path, top=None, port_order=None, cell_library=None, spef_
     for pin in ("VDD", "VSS"):
         if pin in declared:
             raise NetlistError(f"logic port {pin} collides with a supply")
+    return bit_owner, port_direction
 
-    # name internal nets
-    used_names = set(port_order) | {"VDD", "VSS"}
-    net_name = {}
-    for bit, pins in bit_owner.items():
-        if isinstance(bit, int):
-            net_name[bit] = pins[0]
-    for name, net in sorted(module.get("netnames", {}).items()):
-        if net.get("hide_name", 1):
-            continue
-        bits = net.get("bits", [])
-        for index, bit in enumerate(bits):
-            if not isinstance(bit, int) or bit in net_name:
+
+class NetNames:
+    """SPICE node names of a module's nets: a port's pin, a named net's own name, or n and the bit."""
+
+    def __init__(self, module, bit_owner, port_order):
+        self.used = set(port_order) | {"VDD", "VSS"}
+        self.names = {bit: pins[0] for bit, pins in bit_owner.items() if isinstance(bit, int)}
+
+        # name internal nets
+        for name, net in sorted(module.get("netnames", {}).items()):
+            if net.get("hide_name", 1):
                 continue
-            base = node_name(name) + (f"_{index}" if len(bits) > 1 else "")
-            # Keep a net from reading as a number, such as 00 from _00_.
-            if base[0].isdigit():
-                base = "n" + base
-            candidate = base
-            suffix = 1
-            while candidate in used_names:
-                candidate = f"{base}_{suffix}"
-                suffix += 1
-            used_names.add(candidate)
-            net_name[bit] = candidate
+            bits = net.get("bits", [])
+            for index, bit in enumerate(bits):
+                if not isinstance(bit, int) or bit in self.names:
+                    continue
+                base = node_name(name) + (f"_{index}" if len(bits) > 1 else "")
+                # Keep a net from reading as a number, such as 00 from _00_.
+                if base[0].isdigit():
+                    base = "n" + base
+                candidate = base
+                suffix = 1
+                while candidate in self.used:
+                    candidate = f"{base}_{suffix}"
+                    suffix += 1
+                self.used.add(candidate)
+                self.names[bit] = candidate
 
-    def name_of(bit):
-        if bit not in net_name:
-            candidate = f"n{bit}"
-            while candidate in used_names:
-                candidate += "_"
-            used_names.add(candidate)
-            net_name[bit] = candidate
-        return net_name[bit]
+    def fresh(self, candidate):
+        while candidate in self.used:
+            candidate += "_"
+        self.used.add(candidate)
+        return candidate
 
-    # map cells
-    input_bits = {bit for bit, pins in bit_owner.items()
-                  if isinstance(bit, int) and any(port_direction[pin] == "input" for pin in pins)}
-    instance_lines = []
-    used_instances = set()
-    used_cells = []
-    driven = {}
-    loads = set()
-    tie_count = 0
+    def of(self, bit):
+        if bit not in self.names:
+            self.names[bit] = self.fresh(f"n{bit}")
+        return self.names[bit]
+
+
+class Connectivity:
+    """Instance lines of the mapped cells, with the cell kinds used and the nets they drive and load."""
+
+    def __init__(self):
+        self.instance_lines = []
+        self.used_instances = set()
+        self.used_cells = []
+        self.driven = {}
+        self.loads = set()
+
+
+def pin_nodes(cell_name, cell, kind, subckt_ports, names, inputs, connectivity):
+    """The node on every pin of one cell, in the kit cell's port order."""
+    connections = cell.get("connections", {})
+    directions = cell.get("port_directions", {})
+    nodes = []
+    for pin in subckt_ports:
+        if pin in SUPPLY_PINS:
+            nodes.append(SUPPLY_PINS[pin])
+            continue
+        bits = connections.get(pin)
+        if bits is None and pin in OUTPUT_PINS:
+            nodes.append(names.fresh(node_name(f"{cell_name}_{pin}_open")))
+            continue
+        if bits is None:
+            raise NetlistError(f"cell {cell_name} ({kind}) leaves pin {pin} unconnected")
+        if len(bits) != 1:
+            raise NetlistError(f"cell {cell_name} ({kind}) pin {pin} has {len(bits)} bits")
+        bit = bits[0]
+        direction = directions.get(pin)
+        if direction not in ("input", "output"):
+            raise NetlistError(f"cell {cell_name} ({kind}) pin {pin} has no known direction")
+        if bit in ("0", "1"):
+            if direction == "output":
+                raise NetlistError(f"cell {cell_name} ({kind}) drives constant {bit} from {pin}")
+            nodes.append("VDD" if bit == "1" else "VSS")
+        elif isinstance(bit, int):
+            if direction == "output":
+                if bit in inputs:
+                    raise NetlistError(f"cell {cell_name} ({kind}) drives input port {names.of(bit)}")
+                driver = connectivity.driven.get(bit)
+                if driver is not None:
+                    raise NetlistError(f"net {names.of(bit)} has two drivers, {driver} and {cell_name}")
+                connectivity.driven[bit] = cell_name
+            else:
+                connectivity.loads.add(bit)
+            nodes.append(names.of(bit))
+        else:
+            raise NetlistError(f"cell {cell_name} ({kind}) pin {pin} is tied to {bit!r}")
+    return nodes
+
+
+def map_cells(module, library, library_path, names, inputs):
+    """Map every cell of the module onto its kit cell, and check that every load has a driver."""
+    connectivity = Connectivity()
     for cell_name, cell in module["cells"].items():
         kind = cell.get("type", "")
         if not kind.startswith(CELL_PREFIX) or kind not in library:
             raise NetlistError(f"cell {cell_name} has type {kind!r}, which is not in {library_path}")
         subckt_ports, _ = library[kind]
-        connections = cell.get("connections", {})
-        directions = cell.get("port_directions", {})
-        unknown = sorted(set(connections) - set(subckt_ports))
+        unknown = sorted(set(cell.get("connections", {})) - set(subckt_ports))
         if unknown:
             raise NetlistError(f"cell {cell_name} ({kind}) connects {unknown}, which the kit cell does not have")
-        nodes = []
-        for pin in subckt_ports:
-            if pin in SUPPLY_PINS:
-                nodes.append(SUPPLY_PINS[pin])
-                continue
-            bits = connections.get(pin)
-            if bits is None and pin in OUTPUT_PINS:
-                candidate = node_name(f"{cell_name}_{pin}_open")
-                while candidate in used_names:
-                    candidate += "_"
-                used_names.add(candidate)
-                nodes.append(candidate)
-                continue
-            if bits is None:
-                raise NetlistError(f"cell {cell_name} ({kind}) leaves pin {pin} unconnected")
-            if len(bits) != 1:
-                raise NetlistError(f"cell {cell_name} ({kind}) pin {pin} has {len(bits)} bits")
-            bit = bits[0]
-            direction = directions.get(pin)
-            if direction not in ("input", "output"):
-                raise NetlistError(f"cell {cell_name} ({kind}) pin {pin} has no known direction")
-            if bit in ("0", "1"):
-                if direction == "output":
-                    raise NetlistError(f"cell {cell_name} ({kind}) drives constant {bit} from {pin}")
-                nodes.append("VDD" if bit == "1" else "VSS")
-            elif isinstance(bit, int):
-                if direction == "output":
-                    if bit in input_bits:
-                        raise NetlistError(f"cell {cell_name} ({kind}) drives input port {name_of(bit)}")
-                    if bit in driven:
-                        raise NetlistError(f"net {name_of(bit)} has two drivers, {driven[bit]} and {cell_name}")
-                    driven[bit] = cell_name
-                else:
-                    loads.add(bit)
-                nodes.append(name_of(bit))
-            else:
-                raise NetlistError(f"cell {cell_name} ({kind}) pin {pin} is tied to {bit!r}")
-        instance = instance_name(cell_name, cell, kind, nodes, subckt_ports, directions, used_instances)
-        instance_lines.append(f"{instance} {' '.join(nodes)} {kind}")
-        if kind not in used_cells:
-            used_cells.append(kind)
+        nodes = pin_nodes(cell_name, cell, kind, subckt_ports, names, inputs, connectivity)
+        instance = instance_name(cell_name, cell, kind, nodes, subckt_ports, cell.get("port_directions", {}),
+                                 connectivity.used_instances)
+        connectivity.instance_lines.append(f"{instance} {' '.join(nodes)} {kind}")
+        if kind not in connectivity.used_cells:
+            connectivity.used_cells.append(kind)
 
     # check that every load has a driver
-    inputs = {bit for bit, pins in bit_owner.items() if any(port_direction[pin] == "input" for pin in pins)}
-    for bit in sorted(loads, key=str):
-        if bit not in driven and bit not in inputs:
-            raise NetlistError(f"net {name_of(bit)} feeds a cell but nothing drives it")
+    for bit in sorted(connectivity.loads, key=str):
+        if bit not in connectivity.driven and bit not in inputs:
+            raise NetlistError(f"net {names.of(bit)} feeds a cell but nothing drives it")
+    return connectivity
 
-    # tie constant and aliased outputs
-    link_lines = []
+
+def tie_outputs(module, library, library_path, connectivity, inputs):
+    """Tie cells for constant outputs; every other output must be driven."""
     tie_lines = []
     for name, port in module["ports"].items():
         if port["direction"] != "output":
@@ -377,54 +387,62 @@ def build_netlist(json_path, top=None, port_order=None, cell_library=None, spef_
             if bit in ("0", "1"):
                 if TIE_CELL not in library:
                     raise NetlistError(f"output {pin} is constant but {TIE_CELL} is not in {library_path}")
-                tie_ports = library[TIE_CELL][0]
                 spare = f"{pin}_tie_spare"
                 nodes = []
-                for tie_pin in tie_ports:
+                for tie_pin in library[TIE_CELL][0]:
                     if tie_pin in SUPPLY_PINS:
                         nodes.append(SUPPLY_PINS[tie_pin])
                     elif tie_pin == ("HI" if bit == "1" else "LO"):
                         nodes.append(pin)
                     else:
                         nodes.append(spare)
-                tie_lines.append(f"xtie_{tie_count} {' '.join(nodes)} {TIE_CELL}")
-                tie_count += 1
-                if TIE_CELL not in used_cells:
-                    used_cells.append(TIE_CELL)
+                tie_lines.append(f"xtie_{len(tie_lines)} {' '.join(nodes)} {TIE_CELL}")
+                if TIE_CELL not in connectivity.used_cells:
+                    connectivity.used_cells.append(TIE_CELL)
                 continue
             if not isinstance(bit, int):
                 raise NetlistError(f"output {pin} is tied to {bit!r}")
-            if bit not in driven and bit not in inputs:
+            if bit not in connectivity.driven and bit not in inputs:
                 raise NetlistError(f"output {pin} is undriven")
+    return tie_lines
+
+
+def port_links(bit_owner):
+    """1 ohm links from the first pin of a net to every other port pin on it."""
+    lines = []
     for bit, pins in bit_owner.items():
         if isinstance(bit, int):
-            link_lines += [f"rlink_{pin} {pins[0]} {pin} 1" for pin in pins[1:]]
+            lines += [f"rlink_{pin} {pins[0]} {pin} 1" for pin in pins[1:]]
+    return lines
 
-    # extracted wire loads
-    wire_lines = []
-    if spef_path is not None:
-        caps = read_spef(spef_path)
-        keys = bit_keys(module)
-        unknown = sorted(name for name in caps if name not in keys)
-        if unknown:
-            raise NetlistError(f"{spef_path} names nets that {top} lacks: {', '.join(unknown[:5])}")
-        loaded = {keys[name]: value for name, value in caps.items()}
-        used_bits = sorted(set(driven) | loads | inputs, key=str)
-        missing = [name_of(bit) for bit in used_bits if bit not in loaded]
-        if missing:
-            raise NetlistError(f"{spef_path} has no extracted load for net {', '.join(missing[:5])}"
-                               + (f" and {len(missing) - 5} more" if len(missing) > 5 else ""))
-        for bit in used_bits:
-            node = name_of(bit)
-            wire_lines.append(f"cwire_{node} {node} VSS {loaded[bit] * 1e15:.4f}f")
 
-    # assemble
-    json_label = Path(json_path).as_posix()
-    library_label = Path(library_path).name
+def wire_loads(spef_path, module, top, used_bits, names):
+    """A capacitor to VSS on every used net, of the net's total extracted capacitance."""
+    caps = read_spef(spef_path)
+    keys = bit_keys(module)
+    unknown = sorted(name for name in caps if name not in keys)
+    if unknown:
+        raise NetlistError(f"{spef_path} names nets that {top} lacks: {', '.join(unknown[:5])}")
+    loaded = {keys[name]: value for name, value in caps.items()}
+    missing = [names.of(bit) for bit in used_bits if bit not in loaded]
+    if missing:
+        raise NetlistError(f"{spef_path} has no extracted load for net {', '.join(missing[:5])}"
+                           + (f" and {len(missing) - 5} more" if len(missing) > 5 else ""))
+    lines = []
+    for bit in used_bits:
+        node = names.of(bit)
+        lines.append(f"cwire_{node} {node} VSS {loaded[bit] * 1e15:.4f}f")
+    return lines
+
+
+def netlist_text(top, port_order, sources, sections, library, used_cells):
+    """The subcircuit with its header, sections in order, and the kit cells it uses."""
+    json_path, library_path, spef_path = sources
+    instance_lines, wire_lines, tie_lines, link_lines = sections
     lines = [
         f"* {top} transistor netlist",
-        f"* Generated by icemargin/control_netlist.py from {json_label}",
-        f"* and the cells of {library_label}. Do not edit; rebuild it instead.",
+        f"* Generated by icemargin/control_netlist.py from {Path(json_path).as_posix()}",
+        f"* and the cells of {Path(library_path).name}. Do not edit; rebuild it instead.",
     ]
     if spef_path is not None:
         lines += [
@@ -454,6 +472,38 @@ def build_netlist(json_path, top=None, port_order=None, cell_library=None, spef_
     for kind in used_cells:
         lines += ["", library[kind][1]]
     return "\n".join(lines) + "\n"
+
+
+def build_netlist(json_path, top=None, port_order=None, cell_library=None, spef_path=None):
+    """Return the SPICE text of module top, with the kit cells it uses appended.
+
+    With spef_path, every net also gets its extracted capacitance, lumped to VSS.
+    """
+    top = top or "icemargin_control"
+    port_order = list(port_order or CONTROL_PORTS)
+    library_path = cell_library or kit_cell_library()
+    library = read_cell_library(library_path)
+    module = load_module(json_path, top)
+
+    # name ports and nets
+    bit_owner, port_direction = port_bits(module, top, port_order)
+    names = NetNames(module, bit_owner, port_order)
+    inputs = {bit for bit, pins in bit_owner.items() if any(port_direction[pin] == "input" for pin in pins)}
+
+    # map cells, constant outputs and joined ports
+    connectivity = map_cells(module, library, library_path, names, inputs)
+    tie_lines = tie_outputs(module, library, library_path, connectivity, inputs)
+    link_lines = port_links(bit_owner)
+
+    # extracted wire loads
+    wire_lines = []
+    if spef_path is not None:
+        used_bits = sorted(set(connectivity.driven) | connectivity.loads | inputs, key=str)
+        wire_lines = wire_loads(spef_path, module, top, used_bits, names)
+
+    return netlist_text(top, port_order, (json_path, library_path, spef_path),
+                        (connectivity.instance_lines, wire_lines, tie_lines, link_lines), library,
+                        connectivity.used_cells)
 
 
 def main(argv=None):

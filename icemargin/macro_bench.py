@@ -1,7 +1,7 @@
 """Macro benches on transistors."""
 import sys
 
-from icemargin import sleep_solve, waveform
+from icemargin import sleep_solve, solver, waveform
 from icemargin.macro_deck import environment, flop_conditions, idle_conditions, read_measures, run_ngspice, write_deck
 from icemargin.macro_score import check_cells, footer_drop, read_timing, score, sequence_figures
 from icemargin.macro_stimulus import (FIRST_ACCESS, INIT_EDGES, PERIOD, RESET_RELEASE, WAKE_EDGE, ArrayState,
@@ -171,24 +171,16 @@ def main(argv):
         print("usage: python3 -m icemargin.macro_bench BENCH", file=sys.stderr)
         return 2
     name = argv[1]
-    try:
+
+    def compute():
         run_dir, vdd, corner = environment()
         print(f"{name} at {corner}, VDD {vdd} V", flush=True)
-        if name == "trim":
-            try:
-                code, split, tried = trim_search(run_dir, vdd, corner)
-            except waveform.NoCodeMeets as error:
-                print(f"trim: {error}", flush=True)
-                return 1
-            figures = {"code": code, "split_mv": round(split, 2)}
-        else:
-            figures = run_macro(name, run_dir, vdd, corner)
-    except (BenchError, waveform.WaveformError, waveform.NoCodeMeets) as error:
-        print(f"{name} failed: {error}", file=sys.stderr, flush=True)
-        return 1
-    for key, value in figures.items():
-        print(f"{key} = {value}", flush=True)
-    return 0
+        if name != "trim":
+            return run_macro(name, run_dir, vdd, corner)
+        code, split, tried = trim_search(run_dir, vdd, corner)
+        return {"code": code, "split_mv": round(split, 2)}
+
+    return solver.report(name, compute, (BenchError, waveform.WaveformError, waveform.NoCodeMeets))
 
 
 if __name__ == "__main__":

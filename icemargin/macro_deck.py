@@ -2,10 +2,10 @@
 import functools
 import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
+from icemargin import solver
 from icemargin.control_netlist import read_cell_library
 from icemargin.macro_stimulus import COLUMNS, INPUTS, OUTPUTS, ROWS, BenchError
 
@@ -241,6 +241,7 @@ def vector_expression(name):
 
 def write_deck(run_dir, name, stimulus, state, measure_times, vdd, corner, extra_conditions=(), solved=None):
     header = os.environ["SIGNOFF_HEADER"]
+    settings = solver.settings()
     netlists, setting, factor = wire_scaled(
         run_dir, corner, [os.environ["SIGNOFF_NETLIST"], CONTROL_NETLIST, MACRO_NETLIST])
     cells = bench_cells(run_dir)
@@ -290,13 +291,8 @@ def write_deck(run_dir, name, stimulus, state, measure_times, vdd, corner, extra
                     measures.append(f"meas tran {tag} find v({node}) at={when:.5e}")
     lines += [
         "",
-        "* KLU solves this netlist about 1.7 times faster than the sparse default, and gear",
-        "* integration damps the ringing that slowed trapezoidal steps at ff_1v98_m40 by about 1.4 times.",
-        "* Bypass skips the model of a device whose voltages have not moved, mostly cells that hold their state.",
-        "* It cut the device load time of readwrite at tt_1v80_25 by 35%, with every figure within 1 ps and 0.1 mV.",
-        "* A truncation tolerance of 10, a 0.1 mV voltage floor and a 10 pA current floor cut readwrite at",
-        "* tt_1v80_25 on the routed control netlist by 18%, with every figure within 8 ps and 0.1 mV.",
-        ".options klu method=gear bypass=1 trtol=10 vntol=1e-4 abstol=1e-11",
+        f"* solver settings: {settings['name']} (icemargin.solver)",
+        settings["options"],
         "",
         ".control",
         "set num_threads=1",
@@ -310,9 +306,7 @@ def write_deck(run_dir, name, stimulus, state, measure_times, vdd, corner, extra
         "* took over 2 minutes of gmin stepping, and RST_N holds the logic for 7 ns while the rest settles.",
         "* An operating point with the sleeping array's nodes held ran gmin stepping for over 10 minutes",
         "* at ff_1v98_m40, so a bench that starts asleep sets the supplies and the decoder as well.",
-        "* Cap the step at 2 ns, a tenth of the clock period, because a 0.2 ns cap forced 100 steps a cycle",
-        "* while nothing moved. Edges set their own steps, and readwrite took 3,276 points against 4,865.",
-        f"tran 0.1n {stimulus.stop:.5e} 0 2n uic",
+        f"tran 0.1n {stimulus.stop:.5e} 0 {settings['max_step']} uic",
         "",
         "* cell states",
         *measures,
@@ -320,6 +314,7 @@ def write_deck(run_dir, name, stimulus, state, measure_times, vdd, corner, extra
         "* waveforms",
         *lets,
         f"wrdata waves.txt {names}",
+        "rusage all",
         "quit 0",
         ".endc",
         ".end",
@@ -331,20 +326,8 @@ def write_deck(run_dir, name, stimulus, state, measure_times, vdd, corner, extra
 
 
 def run_ngspice(run_dir, deck):
-    log = deck.with_suffix(".log")
-    print(f"running ngspice on {deck.name}", flush=True)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}); see {log}")
     # A failed operating point goes on as a transient one, which leaves latches where it lands.
-    for fatal in ("Error:", "error on line", "Timestep too small", "singular matrix", "IC on non-existent node",
-                  "Transient op started"):
-        if fatal.lower() in text.lower():
-            raise BenchError(f"ngspice reported '{fatal}' on {deck.name}; see {log}")
-    return text
+    return solver.run(run_dir, deck, BenchError, ("IC on non-existent node", "Transient op started"))
 
 
 def read_measures(text, label):

@@ -12,6 +12,7 @@ from icemargin import macro_deck as deck_writer
 from icemargin import macro_score as scoring
 from icemargin import macro_stimulus as stimuli
 from icemargin import model_fit as fit
+from icemargin import solver
 from icemargin import waveform
 from icemargin.control_netlist import read_cell_library
 
@@ -52,9 +53,9 @@ def bench_cells(run_dir):
 
 
 def run_deck(run_dir, deck, names):
-    before = cpu_seconds()
+    before = solver.cpu_seconds()
     text = deck_writer.run_ngspice(run_dir, deck)
-    log(f"{deck.name} took {cpu_seconds() - before:.1f} CPU-s")
+    log(f"{deck.name} took {solver.cpu_seconds() - before:.1f} CPU-s")
     return fit.read_measures(text, [name.lower() for name in names])
 
 
@@ -282,11 +283,6 @@ def model_reads(run_dir, vdd, code, values):
     return waveform.access_times_ns(table, reads, vdd)
 
 
-def cpu_seconds():
-    own = os.times()
-    return own.user + own.system + own.children_user + own.children_system
-
-
 def main(argv):
     try:
         run_dir, vdd, corner = deck_writer.environment()
@@ -297,7 +293,7 @@ def main(argv):
         header = run_dir / HEADER_NAME
         fit.write_header(values, header, "python3 -m icemargin.model_bench (make model)",
                          f"the model bench at {corner}, on the extracted array and the schematic periphery")
-        log(f"fit done, {cpu_seconds():.1f} CPU-s so far; parameters in {header}")
+        log(f"fit done, {solver.cpu_seconds():.1f} CPU-s so far; parameters in {header}")
 
         # trim
         code, split, _ = macro.trim_search(run_dir, vdd, corner)
@@ -306,9 +302,9 @@ def main(argv):
         # model, then transistors
         model = model_reads(run_dir, vdd, code, values)
         log(f"model: {len(model)} access times, worst {max(model):.4f} ns")
-        before = cpu_seconds()
+        before = solver.cpu_seconds()
         transistors = transistor_reads(run_dir, vdd, corner, code)
-        log(f"transistor reads took {cpu_seconds() - before:.1f} CPU-s")
+        log(f"transistor reads took {solver.cpu_seconds() - before:.1f} CPU-s")
         log(f"transistors: {len(transistors)} access times, worst {max(transistors):.4f} ns")
 
         error, worst = fit.worst_error_pct(model, transistors)
@@ -317,7 +313,7 @@ def main(argv):
                 f"{(value - reference) / reference * 100:+.2f}%")
         log(f"worst difference at access {worst}: model {model[worst]:.4f} ns, transistors {transistors[worst]:.4f} ns")
     except (stimuli.BenchError, waveform.WaveformError, waveform.NoCodeMeets, fit.FitError, icarus.IcarusError,
-            ModelBenchError, OSError) as error:
+            ModelBenchError, solver.SolverError, OSError) as error:
         print(f"model failed: {error}", file=sys.stderr, flush=True)
         return 1
 
@@ -326,7 +322,7 @@ def main(argv):
     print(f"code = {code}", flush=True)
     print(f"model_access_ns = {max(model):.4f}", flush=True)
     print(f"transistor_access_ns = {max(transistors):.4f}", flush=True)
-    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
+    print(f"cpu_s = {solver.cpu_seconds():.1f}", flush=True)
     print(f"access_error_pct = {error:.3f}", flush=True)
     return 0
 

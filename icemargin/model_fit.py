@@ -226,7 +226,7 @@ def deck_head(title, header, netlist, cells, vdd, extra_includes=()):
 
 def deck_tail(stop_ns, step_ns, measures, max_step_ns=0.02):
     return ["", ".options klu method=gear", "", ".control", "set num_threads=1",
-            f"tran {step_ns}n {stop_ns}n 0 {max_step_ns}n uic", *measures, "quit 0", ".endc", ".end", ""]
+            f"tran {step_ns}n {stop_ns}n 0 {max_step_ns}n uic", *measures, "rusage all", "quit 0", ".endc", ".end", ""]
 
 
 def when(name, node, level, direction, td_ns=0.0, count=1):

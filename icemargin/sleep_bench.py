@@ -6,7 +6,7 @@ from pathlib import Path
 
 from icemargin.macro_deck import CONTROL_NETLIST
 
-from icemargin import sleep_solve
+from icemargin import sleep_solve, solver
 from icemargin.sleep_solve import SolveError
 
 SETTLE = 200e-9
@@ -98,7 +98,7 @@ def array_deck(run_dir, vdd, solution, header, netlist):
                   f"echo window_current {tag} $&current_{tag}"]
     lines += ["echo window_vssa open $&vssa_open", "echo window_vssa later $&vssa_later"]
     lines += end_state_lines(names)
-    lines += ["quit 0", ".endc", ".end", ""]
+    lines += ["rusage all", "quit 0", ".endc", ".end", ""]
     deck = run_dir / "sleep_array.sp"
     deck.write_text("\n".join(lines))
     return deck, names
@@ -108,7 +108,7 @@ def run_array(run_dir, vdd):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     solution = sleep_solve.solve_state(run_dir, vdd, sleep_solve.checkerboard, header, netlist)
     deck, names = array_deck(run_dir, vdd, solution, header, netlist)
-    text = sleep_solve.run_ngspice(run_dir, deck)
+    text = sleep_solve.run_ngspice(run_dir, deck, transient=True)
 
     # the window opens on a settled VSSA
     vssa = read_tagged(text, "window_vssa")
@@ -285,7 +285,7 @@ def macro_deck(run_dir, vdd, state, sleeping, header, netlist):
     lines += [f"meas tran mean_footer avg i(vprobe_footer) from={MACRO_SETTLE:g} to={MACRO_STOP:g}",
               "let current_footer = 1e9 * mean_footer",
               "echo window_current footer $&current_footer",
-              "quit 0", ".endc", ".end", ""]
+              "rusage all", "quit 0", ".endc", ".end", ""]
     deck = run_dir / f"macro_{mode}.sp"
     deck.write_text("\n".join(lines))
     return deck
@@ -300,7 +300,7 @@ def run_macro(run_dir, vdd, sleeping):
         state = awake_state(vdd, sleep_solve.array_separator(Path(netlist).read_text(errors="replace")))
         capacitance = 1.0
     deck = macro_deck(run_dir, vdd, state, sleeping, header, netlist)
-    text = sleep_solve.run_ngspice(run_dir, deck)
+    text = sleep_solve.run_ngspice(run_dir, deck, transient=True)
 
     vssa = read_tagged(text, "window_vssa")
     require(vssa, ["open", "later"], "VSSA in the window")
@@ -323,16 +323,13 @@ def main(argv):
         print("usage: python3 -m icemargin.sleep_bench array|idle|sleep", file=sys.stderr)
         return 2
     name = argv[1]
-    try:
+
+    def compute():
         run_dir, vdd, corner = environment()
         print(f"sleep {name} at {corner}, VDD {vdd} V", flush=True)
-        figures = run_array(run_dir, vdd) if name == "array" else run_macro(run_dir, vdd, name == "sleep")
-    except (BenchError, SolveError) as error:
-        print(f"sleep {name} failed: {error}", file=sys.stderr, flush=True)
-        return 1
-    for key, value in figures.items():
-        print(f"{key} = {value}", flush=True)
-    return 0
+        return run_array(run_dir, vdd) if name == "array" else run_macro(run_dir, vdd, name == "sleep")
+
+    return solver.report(f"sleep {name}", compute, (BenchError, SolveError))
 
 
 if __name__ == "__main__":

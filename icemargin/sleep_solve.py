@@ -2,9 +2,10 @@
 import math
 import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from icemargin import solver
 
 ROWS = 16
 COLUMNS = 16
@@ -226,6 +227,7 @@ def write_deck(run_dir, vdd, bits, header, netlist):
         f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
         f"let vssa_capacitance = 1e12 * imag(1 / v(vssa)) / (2 * pi * {AC_FREQUENCY:g})",
         "echo solved_capacitance $&vssa_capacitance",
+        "rusage all",
         "quit 0",
         ".endc",
         ".end",
@@ -290,18 +292,8 @@ def check_states(solution, bits):
         raise SolveError(f"{len(problems)} cells left their stored state in the solve, first {problems[0]}")
 
 
-def run_ngspice(run_dir, deck):
-    log = deck.with_suffix(".log")
-    print(f"running ngspice on {deck.name}", flush=True)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SolveError(f"ngspice failed on {deck.name} (exit {result.returncode}); see {log}")
-    for fatal in ("Error:", "error on line", "Timestep too small", "singular matrix", "no convergence"):
-        if fatal.lower() in text.lower():
-            raise SolveError(f"ngspice reported '{fatal}' on {deck.name}; see {log}")
-    return text
+def run_ngspice(run_dir, deck, transient=False):
+    return solver.run(run_dir, deck, SolveError, ("no convergence",), transient)
 
 
 def solve_state(run_dir, vdd, pattern=checkerboard, header=None, netlist=None):

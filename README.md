@@ -130,6 +130,7 @@ Bit i of every word is stored in columns 2i (A[0] = 0) and 2i+1 (A[0] = 1) of th
 | `make cell` | butterfly curves (`doc/butterfly.png`), read SNM, its sensitivity to each device's threshold, and the gain of the second pull-down finger over a one-finger sizing |
 | `make mc CORNER=ss_1v62_85` | a 100-sample fixed-seed mismatch run of read SNM, write margin and sense offset, with mean, sigma and mean minus 4 and 5 sigma |
 | `make trim` | the trim search at every corner, with the code and split by corner in `build/trim/codes.md` |
+| `make band CORNER=ss_1v62_85` | the trim read at one corner with the macro decks' solver settings and again with tight ones (`ICEMARGIN_SOLVER=tight`, reltol 1e-4 and a 10 ps step cap), and each of its timing figures and its split from both runs with their difference, macro minus tight |
 | `make plots` | every datasheet plot in `doc/` from a sign-off run (`RUN`, by default `build/signoff/icemargin`) |
 | `make netlists` | types out the generated array and decoder netlists again from their scripts |
 | `make gds` | draws the array into `build/layout/icemargin_array.gds`, and the bit cell with two and with one pull-down finger a side |
