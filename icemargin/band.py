@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 from icemargin import solver, waveform
-from icemargin.macro_stimulus import FIRST_ACCESS
+from icemargin.macro_score import sequence_figures
+from icemargin.macro_stimulus import FIRST_ACCESS, BenchError, Cycle
 
 # the trim read of icemargin.macro_bench, word 31 (row 15) at the first edge after reset
 READ_WORD = 31
@@ -19,7 +20,11 @@ FIGURES = [
     ("clk_to_sae", "ns"),
     ("split", "mV"),
     ("clk_to_q", "ns"),
+    ("settle_to_wlen", "ns"),
+    ("pch_off_to_wl", "ns"),
+    ("wl_off_to_pch", "ns"),
 ]
+SEPARATIONS = ["settle_to_wlen", "pch_off_to_wl", "wl_off_to_pch"]
 PLACES = {"ns": 4, "mV": 2}
 
 
@@ -75,7 +80,7 @@ def read_run(folder, expected):
                         f"check that {solver.SETTINGS_VARIABLE} reached the bench")
     table = waveform.read_table(folder / "waves.txt")
     print(f"{expected} run: code {code}, VDD {vdd} V, {len(table['time'])} time points, from {folder}", flush=True)
-    return {"table": table, "vdd": vdd, "code": code}
+    return {"name": expected, "table": table, "vdd": vdd, "code": code}
 
 
 # timing of the read
@@ -109,8 +114,22 @@ def last_q_change(table, clock, vdd, stop):
     return max(arrivals)
 
 
+def separations(run, stop):
+    """Sequence separations of the trim read in ns, held to the macro benches' floors."""
+    print(f"{run['name']} run: sequence of the read", flush=True)
+
+    # Open the window at the nominal edge, not at the measured CLK crossing, because the macro
+    # benches do and the figures must match theirs.
+    window = (FIRST_ACCESS, stop, Cycle("read", READ_WORD))
+    try:
+        figures = sequence_figures(run["table"], [window], run["vdd"])
+    except BenchError as error:
+        raise BandError(f"the {run['name']} run fails its sequence: {error}") from None
+    return {name: figures[f"{name}_ns"] for name in SEPARATIONS}
+
+
 def read_figures(run):
-    """CLK, wordline, SAE and Q times of the trim read, and its split, as the bench scores them."""
+    """CLK, wordline, SAE and Q times of the trim read, its split and its sequence, as the benches score them."""
     table, vdd = run["table"], run["vdd"]
     stop = min(FIRST_ACCESS + READ_WINDOW, float(waveform.signal(table, "time")[-1]))
     clock = rise(table, "clk", vdd / 2, FIRST_ACCESS - 0.5e-9, FIRST_ACCESS + 1e-9)
@@ -119,13 +138,15 @@ def read_figures(run):
     bits = [(READ_DATA >> bit) & 1 for bit in range(8)]
     split, _ = waveform.split_mv(table, bits, vdd, FIRST_ACCESS, FIRST_ACCESS + READ_WINDOW)
     output = last_q_change(table, clock, vdd, stop)
-    return {
+    figures = {
         "clk_to_wl": (wordline - clock) * 1e9,
         "wl_to_sae": (sense - wordline) * 1e9,
         "clk_to_sae": (sense - clock) * 1e9,
         "split": split,
         "clk_to_q": (output - clock) * 1e9,
     }
+    figures.update(separations(run, stop))
+    return figures
 
 
 # band
