@@ -190,6 +190,13 @@ The macro rows, from the CI run on the extracted array. Every macro bench runs t
      - 1.44
      - 2.48
      - 2.54
+   * - Solver band of the access time (ns), decks minus tight
+     -
+     - not run
+     - +0.130
+     - +0.032
+     - not run
+     - not run
    * - Bitline split at sense enable, trimmed code (mV)
      - at least 90
      - 571
@@ -197,6 +204,13 @@ The macro rows, from the CI run on the extracted array. Every macro bench runs t
      - 1026
      - 784
      - 436
+   * - Solver band of the split (mV), decks minus tight
+     -
+     - not run
+     - +6.1
+     - +21.3
+     - not run
+     - not run
    * - Selected wordline to SAE (ns)
      - at most 0.58 at ss_1v62_85 (the project's)
      - 0.328
@@ -204,6 +218,13 @@ The macro rows, from the CI run on the extracted array. Every macro bench runs t
      - 0.247
      - 0.413
      - 0.423
+   * - Solver band of the wordline to SAE (ns), decks minus tight
+     -
+     - not run
+     - +0.017
+     - +0.004
+     - not run
+     - not run
    * - Trim code (stretch)
      - no limit
      - 0
@@ -246,6 +267,80 @@ The trim search picks code 0 at every corner. The worst bit's split passes 90 mV
 
    Trim code and bitline split by corner, trim bench on the extracted array, CI run. Made by ``python3 -m icemargin.plots``.
 
+Solver error
+------------
+
+Every macro figure comes from ngspice with the macro decks' transient settings: gear integration, device bypass, a truncation tolerance of 10, a 0.1 mV voltage floor, a 10 pA current floor and a 2 ns step cap (``icemargin/solver.py``). These settle each run in about a quarter of the time points of a tight run, at a cost in accuracy that ``make band`` measures. It runs the trim read at one corner with the decks' settings and again with reltol 1e-4, default truncation, no bypass and a 10 ps step cap, and prints each figure from both runs with the difference. The band is the decks' settings minus the tight run, from ``make band`` at ss_1v62_85 and ff_1v98_m40 on the extracted array with the routed control netlist, code 0 at both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v62_85, decks
+     - ss_1v62_85, tight
+     - ss_1v62_85, band
+     - ff_1v98_m40, decks
+     - ff_1v98_m40, tight
+     - ff_1v98_m40, band
+   * - CLK to the selected wordline (ns)
+     - 2.2919
+     - 2.1786
+     - +0.1134
+     - 1.0213
+     - 0.9947
+     - +0.0266
+   * - Selected wordline to SAE (ns)
+     - 0.5091
+     - 0.4922
+     - +0.0169
+     - 0.2479
+     - 0.2437
+     - +0.0042
+   * - CLK to SAE (ns)
+     - 2.8010
+     - 2.6707
+     - +0.1303
+     - 1.2692
+     - 1.2384
+     - +0.0307
+   * - CLK to the last Q (ns)
+     - 3.1959
+     - 3.0657
+     - +0.1302
+     - 1.4495
+     - 1.4178
+     - +0.0317
+   * - Split at SAE (mV)
+     - 431.44
+     - 425.35
+     - +6.09
+     - 1025.65
+     - 1004.39
+     - +21.26
+   * - settle_to_wlen (ns)
+     - 0.6325
+     - 0.5783
+     - +0.0542
+     - 0.2240
+     - 0.2157
+     - +0.0083
+   * - pch_off_to_wl (ns)
+     - 1.0689
+     - 1.0248
+     - +0.0441
+     - 0.4203
+     - 0.4173
+     - +0.0030
+   * - wl_off_to_pch (ns)
+     - 0.4428
+     - 0.4671
+     - -0.0243
+     - 0.1868
+     - 0.1960
+     - -0.0092
+
+The decks' settings put every delay late, by 4.2% of the access time at ss_1v62_85 and 2.2% at ff_1v98_m40, so the access time and the wordline-to-SAE time are pessimistic. The split is 6 mV and 21 mV high. The precharge's return after the wordline (wl_off_to_pch) is 24 ps short at ss, on the safe side of its floor, while settle_to_wlen and pch_off_to_wl are 3 to 54 ps long, which the smallest of them in the CI run (0.183 and 0.354 ns at ff_1v98_m40) covers many times over their 50 ps floors. The tight run takes 4 to 5 times the time points, and about 3 times the CPU time of the trim read. The model's fit decks run with their own step caps of 10 to 50 ps, and were not compared with a tight run.
+
 Read path
 ---------
 
@@ -278,6 +373,12 @@ SAE is made beside the sense amplifiers from TAP and READ, and a read's TAP clos
      - 0.249
      - 0.412
      - 0.420
+   * - solver band, decks minus tight (ns)
+     - not run
+     - +0.017
+     - +0.004
+     - not run
+     - not run
 
 The cut by stage, from a block bench of the read path (schematic array with estimated wires, decoder, eight columns and amplifiers; the earlier SAE gate is a copy of the kit's and2b_4), at code 0, in ns:
 
@@ -530,6 +631,16 @@ The smallest of each over readwrite, both checkerboards and supply_current in th
      - 0.711
      - 0.718
      - 0.233
+   * - solver band at ss_1v62_85, decks minus tight
+     - +0.054
+     - not run (the trim read has no write)
+     - +0.044
+     - -0.024
+   * - solver band at ff_1v98_m40, decks minus tight
+     - +0.008
+     - not run
+     - +0.003
+     - -0.009
 
 These are measured on the routed control netlist with its extracted wire loads. On the synthesised netlist, in the CI run at d2257c2, the smallest at ff_1v98_m40 were 0.122, 0.303, 0.345 and 0.119 ns.
 

@@ -233,7 +233,7 @@ The tight run (reltol 1e-4, no bypass, a 10 ps step cap) of the trim read at tt_
      - not kept
    * - A 2-core share of the machine against six runs at once
      - trim read and checkerboard, tt_1v80_25
-     - analysis 31.4 s with one other run, 31.3 s with four, 32.4 s with five; checkerboard 976 s and 1,022 s
+     - trim read analysis 31.4 s with one other run, 31.3 s with four, 32.4 s with five; checkerboard 1,063 s with one other run for 10 of its 18 minutes, 976 s with three to six, 1,022 s with four to seven
      - fewer runs at once do not finish sooner; ``.ci/run`` keeps one run a core, as many as the memory holds
 
 The W, L and nf of every kit instance in the blocks, the extracted array and the kit's cell netlists are already plain numbers, so ngspice keeps only the used size bin: 300 nfet_01v8 took 252 MB with or without nf=1, and 319 MB with W written as an expression. The trim read and the main run in one ngspice process would save about 15 CPU-seconds of setup a bench, about 4 CPU-minutes in all, but the two runs start from different .ic states, which ngspice's control language cannot change between runs of one circuit. The budget stays missed, and the review's C3 row states the measured account.
