@@ -11,7 +11,11 @@ The array, with its replica column and dummy row, is drawn and extracted (capaci
    * - Run
      - What it is
    * - the CI run
-     - ``.ci/run`` in a clean clone at commit 5414bd4 on 2026-12-26 with an empty HOME: ``signoff run`` on both configurations, whose sign-off took 293.7 CPU-minutes and 56.1 minutes of wall time on 8 cores
+     - ``.ci/run`` in a clean clone at commit 4303907 on 2026-12-26 with an empty HOME: ``signoff run`` on both configurations, whose sign-off took 371.4 CPU-minutes and 71.0 minutes of wall time on 8 cores. Its figures are those of the CI run at 5414bd4, which the circuits, decks and solver settings have not changed since, but for the standby current
+   * - the loaded CI run
+     - the same at commit a2fa358, with one more macro run beside the sign-off the whole time (checkerboard and then checkerboard_inverse at ff_1v98_m40): 375.4 CPU-minutes and 71.4 minutes, the same figures
+   * - the band runs
+     - ``make band`` at ss_1v62_85 and at ff_1v98_m40 on commit 2e1c8b3
    * - the crossing runs
      - ``signoff sim`` of one bench at one corner with ``--at``: the block benches with 100 samples on the decks and block netlists of the CI run at d2257c2, before the sleep mode and the leaner read, and readwrite on the tree of the CI run at 2bb1b95; the sleep benches and readwrite from sleep on the tree of this CI run
    * - the read path's block bench
@@ -251,7 +255,7 @@ Three rows hold at one corner only. From the CI run:
    * - Array standby current, with the bitlines' leakage (stretch)
      - at most 100 nA
      - ff_1v98_m40 at 85 C
-     - 18.7 nA
+     - 15.3 nA
      - extracted array
    * - Model access time against the transistors
      - within 10%
@@ -259,7 +263,7 @@ Three rows hold at one corner only. From the CI run:
      - 1.92%
      - model against the extracted array
 
-The supply current is taken over alternating writes and reads at 50 MHz, with the input drivers on their own supply. The standby current is the array supply (13.9 nA) and the bitline leakage through the access devices into the stored zeros (4.8 nA), fed by the precharge, averaged from 100 ns to 200 ns of a transient.
+The supply current is taken over alternating writes and reads at 50 MHz, with the input drivers on their own supply. The standby current is the array supply (11.58 nA) and the bitline leakage through the access devices into the stored zeros (3.75 nA), fed by the precharge, averaged from 100 ns to 200 ns of a transient. The bench uses the sleep decks' junction floor (gmin = 1e-15, abstol = 1e-14), because ngspice's default gmin adds about 2 pA a junction at 1.98 V. With the default it printed 18.7 nA (13.9 and 4.8 nA).
 
 The trim search picks code 0 at every corner. The worst bit's split passes 90 mV within about 0.14 ns of the selected wordline's 50% point at sf_1v62_85, and the shortest replica path, RWL, eight replica bits pulling RBL to the detector's trip and then five gates (detector, tap-0 NAND, TAP gate, and the SAE driver's NAND and inverter), takes 0.41 ns there and still 0.25 ns at ff_1v98_m40, so no code can fire before the split is made. The trim stays as the guard for a replica that fires early.
 
@@ -270,7 +274,7 @@ The trim search picks code 0 at every corner. The worst bit's split passes 90 mV
 Solver error
 ------------
 
-Every macro figure comes from ngspice with the macro decks' transient settings: gear integration, device bypass, a truncation tolerance of 10, a 0.1 mV voltage floor, a 10 pA current floor and a 2 ns step cap (``icemargin/solver.py``). These settle each run in about a quarter of the time points of a tight run, at a cost in accuracy that ``make band`` measures. It runs the trim read at one corner with the decks' settings and again with reltol 1e-4, default truncation, no bypass and a 10 ps step cap, and prints each figure from both runs with the difference. The band is the decks' settings minus the tight run, from ``make band`` at ss_1v62_85 and ff_1v98_m40 on the extracted array with the routed control netlist, code 0 at both:
+Every macro figure comes from ngspice with the macro decks' transient settings: gear integration, device bypass, a truncation tolerance of 10, a 0.1 mV voltage floor, a 10 pA current floor and a 2 ns step cap (``icemargin/solver.py``). These settle each run in about a quarter of the time points of a tight run, at a cost in accuracy that ``make band`` measures. It runs the trim read at one corner with the decks' settings and again with reltol 1e-4, default truncation, no bypass and a 10 ps step cap, and prints each figure from both runs with the difference. The band is the decks' settings minus the tight run, from the band runs on the extracted array with the routed control netlist, code 0 at both:
 
 .. list-table::
    :header-rows: 1
@@ -416,7 +420,7 @@ The cut by stage, from a block bench of the read path (schematic array with esti
      - 0.685
      - 0.282
 
-Eight replica bits cut about 0.13 ns at ss_1v62_85, two gates on light nodes in place of a pass gate and two inverters cut about 0.23 ns from the tap, and the driver beside the amplifiers in place of the control's and2b_4 and its routed wire cut about 0.27 ns. The wordline still falls about 0.9 ns after TAP at ss_1v62_85, through the control's two gates and the decoder's four stages, so the bitlines still swing nearly fully and the supply current at tt_1v80_25 is 168.1 uA against the 120 uA aim (design notes, "Reads still swing the bitlines nearly fully").
+The block bench ran with the macro decks' settings of its day, and was not compared with a tight run. Eight replica bits cut about 0.13 ns at ss_1v62_85, two gates on light nodes in place of a pass gate and two inverters cut about 0.23 ns from the tap, and the driver beside the amplifiers in place of the control's and2b_4 and its routed wire cut about 0.27 ns. The wordline still falls about 0.9 ns after TAP at ss_1v62_85, through the control's two gates and the decoder's four stages, so the bitlines still swing nearly fully and the supply current at tt_1v80_25 is 168.1 uA against the 120 uA aim (design notes, "Reads still swing the bitlines nearly fully").
 
 Sleep
 -----
@@ -473,7 +477,7 @@ The sleep figures below are from the CI run, on the extracted array with the rou
      - 10.66
      - 6.74
 
-VSSA is lowest at ss_1v62_85, where the footer's own switch, off but wide, leaks as much as the cells and holds VSSA at 46 mV. The array's supply current in sleep (cells and the bitline paths, from ``sleep_array``) is 3.48 nA at ff_1v98_m40 and 85 C, where VSSA sits at 363 mV and carries 1.98 pF, against 18.7 nA for the awake array there.
+VSSA is lowest at ss_1v62_85, where the footer's own switch, off but wide, leaks as much as the cells and holds VSSA at 46 mV. The array's supply current in sleep (cells and the bitline paths, from ``sleep_array``) is 3.48 nA at ff_1v98_m40 and 85 C, where VSSA sits at 363 mV and carries 1.98 pF, against 15.3 nA for the awake array there (leakage), both with the same junction floor (gmin = 1e-15).
 
 The whole macro's current, awake and idle (EN low, clock stopped) and asleep, with every block on its own supply (``sleep_idle`` and ``sleep_macro``), in nA. The footer has no supply of its own, and the last row is the current that it carries from VSSA to VSS, which the array's row already counts:
 
@@ -847,6 +851,8 @@ readwrite, the macro bench that runs the trim search, every access type and a re
      - 0.541
      - 0.172
 
+The splits and separations of readwrite at the crossings carry the decks' solver settings, whose band was measured at ss_1v62_85 and ff_1v98_m40 only (Solver error) and not at the crossings.
+
 Every sample resolved and every row holds at the crossings. Two things differ from the corners. The write margin sigma at sf, -40 C is 54.9 mV against 41.5 to 42.2 mV at the corners, and its mean minus 4 sigma (478.5 mV) still lies far above the worst corner's. The sense offset sigma at ss, -40 C (5.58 mV) is the largest of all nine conditions, 0.03 mV above fs_1v62_m40. The smallest split of all, 1153.0 mV at fs, 85 C, is still more than twelve times the 90 mV limit.
 
 The block benches at the crossings above ran before the sense amplifier's idle-off PMOS became high-threshold devices. sense_offset ran again at three crossings on the present amplifier, 100 samples each on the tree of this CI run: 5.87 mV at sf, 1.62 V, -40 C, 5.26 mV at fs, 1.62 V, 85 C and 5.85 mV at ss, 1.62 V, -40 C, against 5.40 to 5.84 mV at the five corners in the CI run. The largest, at sf and -40 C, is the largest of all eight conditions.
@@ -987,9 +993,9 @@ In the CI run, at tt_1v80_25 with code 0:
      - 1.92%
    * - Bench CPU (fit, trim search, model and transistor reads)
      -
-     - 9.7 CPU-minutes
+     - 12.8 CPU-minutes
 
-The tap delays for codes 1 to 7 are about 0.05 ns short at ss_1v62_85, because the fit takes every tap through the code-0 gates (model/README.md). The planted sense-latch fault (latch pair at minimum size) moved the fitted regeneration time constant from 37.9 to 47.4 ps in a run of the fit decks alone at tt_1v80_25 on the first stage's amplifier, and it was not run again on this one.
+The transistor reads carry the decks' solver settings, which put CLK to Q 4.2% late at ss_1v62_85 and 2.2% at ff_1v98_m40 against a tight run (Solver error), and their band at tt_1v80_25 was not run. The fit decks run with step caps of 10 to 50 ps and were not compared with a tight run. The tap delays for codes 1 to 7 are about 0.05 ns short at ss_1v62_85, because the fit takes every tap through the code-0 gates (model/README.md). The planted sense-latch fault (latch pair at minimum size) moved the fitted regeneration time constant from 37.9 to 47.4 ps in a run of the fit decks alone at tt_1v80_25 on the first stage's amplifier, and it was not run again on this one.
 
 Control logic
 -------------
@@ -1038,7 +1044,7 @@ The reset test (logic_reset) starts the same netlist from power-up with every re
 Simulation cost
 ---------------
 
-Each macro bench runs its trim search and then its main run, one ngspice process at a time, on one thread, so its wall time is close to its CPU time. The table gives the minutes of each bench in the CI run, from the times of its run folder's files, where ``.ci/run`` ran six benches at once on an 8-core machine with 22 GB free. The sleep benches ran at ff_1v98_m40 and 85 C and at tt_1v80_25, and the hold bench's 100 samples at each corner add up to the figure given.
+Each macro bench runs its trim search and then its main run, one ngspice process at a time, on one thread, so its wall time is close to its CPU time. Each bench prints its own ``cpu_s`` and ``wall_s`` after its figures. The table gives the minutes of each bench in the CI run, where ``.ci/run`` ran six benches at once on an 8-core machine with 22 GB free, and after the slash in the loaded CI run, which had one more macro run (checkerboard and then checkerboard_inverse at ff_1v98_m40) beside the same six. The sleep benches ran at ff_1v98_m40 and 85 C and at tt_1v80_25.
 
 .. list-table::
    :header-rows: 1
@@ -1050,71 +1056,107 @@ Each macro bench runs its trim search and then its main run, one ngspice process
      - sf_1v62_85
      - fs_1v62_m40
    * - trim
-     - 0.7
-     - 0.9
-     - 0.9
-     - 0.7
-     - 0.7
+     - 0.9 / 0.8
+     - 0.9 / 0.8
+     - 1.2 / 0.9
+     - 0.9 / 0.8
+     - 1.0 / 0.9
    * - readwrite, from sleep
-     - 8.1
-     - 7.8
-     - 9.7
-     - 7.4
-     - 8.5
+     - 9.8 / 10.0
+     - 8.8 / 9.7
+     - 11.9 / 12.5
+     - 10.2 / 9.5
+     - 11.1 / 10.5
    * - checkerboard
-     - 15.5
-     - 15.3
-     - 20.4
-     - 15.5
-     - 16.7
+     - 20.1 / 21.2
+     - 19.3 / 19.9
+     - 25.5 / 26.7
+     - 19.4 / 19.3
+     - 21.4 / 21.5
    * - checkerboard_inverse
-     - 15.6
-     - 15.5
-     - 21.0
-     - 15.6
-     - 17.2
+     - 19.4 / 20.9
+     - 18.6 / 20.1
+     - 26.5 / 26.5
+     - 18.6 / 19.4
+     - 20.7 / 22.4
    * - supply_current
-     - 2.9
+     - 4.0 / 4.3
      -
      -
      -
      -
-   * - model
-     - 9.5
+   * - model (CPU)
+     - 12.8 / 12.5
      -
      -
      -
      -
-   * - sleep_array, sleep_idle, sleep_macro
-     - 3.2
-     -
-     - 5.7 (85 C)
+   * - sleep_array
      -
      -
-   * - sleep_hold_snm, 100 samples
-     - 5.9
-     - 4.5
-     - 5.5
-     - 7.4
-     - 4.5
-   * - sense_offset, 100 samples
-     - 1.2
-     - 1.3
-     - 2.0
-     - 1.2
-     - 1.4
-   * - cell_snm and cell_write, 100 samples each
-     - 2.0
-     - 1.9
-     - 1.9
-     - 1.7
-     - 1.8
+     - 0.9 / 1.0 (85 C)
+     -
+     -
+   * - sleep_idle
+     - 2.0 / 1.5
+     -
+     - 3.2 / 4.5 (85 C)
+     -
+     -
+   * - sleep_macro
+     - 2.7 / 2.2
+     -
+     - 4.5 / 3.3 (85 C)
+     -
+     -
 
-``.ci/run`` reads the shell's own account of its children's CPU time before and after the sign-off. The whole sign-off (both configurations, with the block benches at 100 samples, the model bench, the logic benches and flow, the four planted faults, DRC, LVS and extraction) took 293.7 CPU-minutes and 56.1 minutes of wall time in the CI run, and the whole of ``.ci/run`` 57.3 minutes. That is 93.7 CPU-minutes over the 200 that a 2-core machine can spend within CI's 120 minutes with room for the build, so the budget is not met. The slowest single run, checkerboard_inverse at ff_1v98_m40, took 21.0 minutes against its 25-minute limit. The first stage's sign-off took 201.3 CPU-minutes in the CI run at 2bb1b95. The hold bench adds 27.7 minutes, the sleep benches 8.9, the longer readwrite about 14, and the checkerboards about 40.
+The extra run took 26.1 minutes for checkerboard and 26.9 for checkerboard_inverse at ff_1v98_m40. Every time-out in the configuration is at least twice the longest run of its bench, 60 minutes for the checkerboards, 40 for readwrite and the model, and the value sits beside each ``minutes`` key. A block bench sample takes 0.5 s (cell_write) to 3.3 s (sleep_hold_snm) alone.
 
-Every macro run holds 2.9 to 3.1 GB, and the cause is the kit's model, not the saved waveforms. Each nfet_01v8 and pfet_01v8 is a subcircuit whose 48 size bins are model cards with parameters that depend on the instance (the drain and source resistances from its width, and its mismatch term), so ngspice builds all 48 cards again for every instance, about 1.0 MB each: a deck of 200 such devices held 226 MB and one of 800 held 819 MB (one run each, tt, operating point only). With about 2,900 devices a macro run reaches 3 GB before its first time step, so the sign-off runs no more benches at once than the free memory holds at 3.5 GB each. A sign-off that shared the machine with other macro runs lost all five checkerboard_inverse runs to the kernel's out-of-memory killer, and was run again alone.
+ngspice's account of the main run of one checkerboard and one readwrite at tt_1v80_25, from each bench's log (``rusage all``), in the CI run and after the slash in the loaded CI run. Times are in seconds, setup is the elapsed time before the first step, and the iterations include those of the rejected points:
 
-The macro benches cap the time step at 2 ns and let ngspice bypass devices whose voltages have not moved (design notes, "Macro runs over the CPU budget of a two-core machine"). The checkerboards grew by about a third against the CI run at 2bb1b95 (11.7 to 16.2 minutes), with the shielded array's 1,395 fF of wires against 1,000, the wider high-threshold periphery and the footer's sixteen slices. readwrite now also sleeps for 1 us before its cycles and solves the sleeping array first.
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Points
+     - Rejected
+     - Iterations
+     - Per accepted point
+     - Setup
+     - Load
+     - Factor
+     - Solve
+     - Analysis
+   * - checkerboard
+     - 12,449
+     - 2,823
+     - 63,640
+     - 6.61
+     - 13.8 / 18.5
+     - 745.9 / 774.7
+     - 229.6 / 258.0
+     - 32.3 / 34.0
+     - 1,140.7 / 1,199.3
+   * - readwrite, with its 1 us of sleep
+     - 5,727
+     - 1,160
+     - 26,765
+     - 5.86
+     - 18.1 / 22.0
+     - 300.3 / 326.8
+     - 99.3 / 96.8
+     - 14.2 / 13.9
+     - 472.7 / 497.4
+
+The counts are the same in both runs, so the loaded machine cost about 5% more time at the same work. Device load is about two thirds of the analysis and factoring a fifth. About 120 of the 150 accepted points a checkerboard cycle fall in the 6.5 ns after the rising edge, where the access runs.
+
+``.ci/run`` reads the shell's own account of its children's CPU time before and after the sign-off. The whole sign-off (both configurations, with the block benches at 100 samples, the model bench, the logic benches and flow, the four planted faults, DRC, LVS and extraction) took 371.4 CPU-minutes and 71.0 minutes of wall time in the CI run, and the whole of ``.ci/run`` 72.6 minutes. The loaded CI run took 375.4 CPU-minutes and 71.4 minutes. The same benches took 293.7 CPU-minutes in the CI run at 5414bd4, on another machine of the same kind, where a checkerboard at tt_1v80_25 took 15.5 minutes against 20.1 here, so the machine alone moves the total by a quarter. The budget of 200 CPU-minutes is not met. On a 2-core machine the sign-off would need about 212 minutes (371.4 CPU-minutes over two cores, plus the longest run of 26.5 minutes), against CI's 120.
+
+No lever of the solver cut the checkerboard's iterations without widening the band (design notes, "Newton iterations follow the step, not the tolerances"). The tight run settles in about 3.5 iterations a point, but on four to five times the points. Fewer runs at once do not finish sooner either: a macro run's analysis took about 3% longer with five others beside it than with one.
+
+Every macro run holds 3.1 GB, and the cause is the kit's model, not the saved waveforms. Each nfet_01v8 and pfet_01v8 is a subcircuit whose model cards take parameters from the instance (the drain and source resistances from its width, and its mismatch term), so ngspice builds the cards again for every instance. With W, L and nf as plain numbers on every instance line, ngspice keeps only the used size bin, and an instance costs about 0.8 MB (300 nfet_01v8 in 252 MB, and in 319 MB with W written as an expression). With about 3,700 devices a macro run reaches 3 GB before its first time step, so the sign-off runs no more benches at once than the free memory holds at 3.5 GB each.
+
+The macro benches cap the time step at 2 ns and let ngspice bypass devices whose voltages have not moved (design notes, "Macro runs over the CPU budget of a two-core machine").
 
 Plots
 -----

@@ -191,7 +191,7 @@ readwrite first started asleep from the solved bias with every other node at 0 V
 Time-outs that a busy machine tripped
 -------------------------------------
 
-Every macro bench had a 25-minute time-out, set from a quiet run in which the slowest checkerboard took 21.0 minutes. A clean clone's sign-off that shared its 8-core machine with two more macro runs took about 24 minutes a checkerboard, and five of the ten (both patterns at ff_1v98_m40 and fs_1v62_m40, and checkerboard_inverse at tt_1v80_25) were cut off at 25 minutes, so the sign-off failed on a sound design. Each bench's time-out is now at least twice its longest run on a loaded machine, the sign-off's own runs with one more macro run beside them, with room for a trim search that tries all eight codes. Each macro and sleep bench prints its own ``cpu_s`` and ``wall_s`` after its figures, and each macro deck ends with ``rusage all``, whose account (time points, rejected points, Newton iterations, setup, load, factor and solve time) the bench log prints for every ngspice run.
+Every macro bench had a 25-minute time-out, set from a quiet run in which the slowest checkerboard took 21.0 minutes. A clean clone's sign-off that shared its 8-core machine with two more macro runs took about 24 minutes a checkerboard, and five of the ten (both patterns at ff_1v98_m40 and fs_1v62_m40, and checkerboard_inverse at tt_1v80_25) were cut off at 25 minutes, so the sign-off failed on a sound design. Each bench's time-out is now at least twice its longest run on a loaded machine, the sign-off's own runs with one more macro run beside them, with room for a trim search that tries all eight codes. Each macro and sleep bench prints its own ``cpu_s`` and ``wall_s`` after its figures, and each macro deck ends with ``rusage all``, whose account (time points, rejected points, Newton iterations, setup, load, factor and solve time) the bench log prints for every ngspice run. In a clean clone's sign-off with one more macro run beside it the whole time (commit a2fa358), the longest run took 26.7 minutes (checkerboard at ff_1v98_m40) and the extra runs 26.1 and 26.9 minutes, against the checkerboards' 60-minute time-out. Without the extra run (commit 4303907) the longest took 26.5 minutes, so the sign-off's own six runs set most of the load. The same benches ran about a quarter slower on this machine than in the CI run at 5414bd4 on another machine of the same kind (a checkerboard at tt_1v80_25 took 20.1 minutes against 15.5), which is why a time-out must leave a factor of two.
 
 Newton iterations follow the step, not the tolerances
 -----------------------------------------------------

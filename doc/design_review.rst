@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, against the specification, the plan, the locked rows and the tool notes alone. Each finding was worked as a concrete failing case, and the plan was changed as the fix column says. A second reading of the plan added S1 to S5, and a reading of the first circuit, netlist by netlist with short runs of single benches, added C1 to C8. The last column names the bench, row or test that covers each case, or the work that will.
+The plan was reviewed before design work, against the specification, the plan, the locked rows and the tool notes alone. Each finding was worked as a concrete failing case, and the plan was changed as the fix column says. A second reading of the plan added S1 to S5, and a reading of the first circuit, netlist by netlist with short runs of single benches, added C1 to C8. Readings of the signed-off macro, of the sleep mode and of the third stage's plan added D1 to D5, E1 to E5, F1 to F7 and G1 to G11, each listed here once the work it concerns is built. The last column names the bench, row or test that covers each case, or the work that will.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ The plan was reviewed before design work, against the specification, the plan, t
      - CI did not fit a two-core machine. The sign-off took about 260 CPU-minutes, and readwrite at tt spent most of its time points on a 0.2 ns maximum step while nothing moved.
      - serious
      - The sign-off's total CPU time is held under 200 CPU-minutes, measured as a sum over its runs, with no row, corner, sample, cycle or check dropped and every figure compared before and after.
-     - The datasheet's cost table. The CI run on the synthesised control netlist took 174.1 CPU-minutes, summed by .ci/run over every run. With the routed control netlist it took 259.0, and 201.3 once the macro benches' tolerances were loosened. With sleep, the leaner read and the shielded array it took 293.7 CPU-minutes and 56.1 minutes of wall time on 8 cores (CI run at 5414bd4): the hold bench added 27.7, the sleep benches 8.9, readwrite from sleep about 14 and the checkerboards about 40. The budget is missed by 93.7 CPU-minutes, so a 2-core machine would need about 147 minutes, and C3 stays open.
+     - The datasheet's cost table. The CI run on the synthesised control netlist took 174.1 CPU-minutes, summed by .ci/run over every run. With the routed control netlist it took 259.0, and 201.3 once the macro benches' tolerances were loosened. With sleep, the leaner read and the shielded array it took 293.7 CPU-minutes and 56.1 minutes of wall time on 8 cores (CI run at 5414bd4): the hold bench added 27.7, the sleep benches 8.9, readwrite from sleep about 14 and the checkerboards about 40. The budget is missed by 93.7 CPU-minutes, so a 2-core machine would need about 147 minutes, and C3 stays open. The same benches took 371.4 CPU-minutes and 71.0 minutes of wall time in the CI run at 4303907 on another machine of the same kind (a checkerboard at tt_1v80_25 took 20.1 minutes against 15.5), where a 2-core machine would need about 212 minutes (the CPU sum over two, plus the longest run of 26.5 minutes): not met. No lever of the solver cut the iterations without widening the band (G4).
    * - C4
      - The leakage figure left out a path. It was the array supply alone (13.48 nA at ff, 1.98 V and 85 C), while the precharged bitlines leak another 4.77 nA through 272 access devices into the stored zeros.
      - minor
@@ -197,3 +197,23 @@ The plan was reviewed before design work, against the specification, the plan, t
      - minor
      - A shield runs at every column edge, and the precharge will sit between the array and the mux when the periphery is drawn.
      - bitline_coupling in the array configuration, which reads every bitline against every other column's bitline and RBL.
+   * - F1
+     - The sign-off failed on a busy machine. Each macro bench had a 25-minute time-out, and the checkerboards took 15.3 to 21.0 minutes on a quiet 8-core machine. A clean clone's sign-off that shared the machine with two more macro runs took about 24 minutes a checkerboard, and five of the ten were cut off at 25 minutes: SIGNOFF FAIL, 81.5 minutes of wall time, 315.8 CPU-minutes.
+     - serious
+     - Every time-out is at least twice its bench's longest run on a loaded machine, and the figure stands beside each ``minutes`` key (60 minutes for the checkerboards, 40 for readwrite and the model). Each macro deck ends with ``rusage all``, each bench log prints ngspice's account of every run, and each bench prints its own ``cpu_s`` and ``wall_s``. A checkerboard's analysis took about the same time alone and with five others beside it, so ``.ci/run`` keeps one run a core, as many as the memory holds.
+     - The loaded CI run at a2fa358, with one more macro run beside the sign-off the whole time: SIGNOFF OPEN with only the pending row open, the longest run 26.7 minutes (checkerboard at ff_1v98_m40), and the extra runs 26.1 and 26.9 minutes. The CI run at 4303907 without it: the longest run 26.5 minutes. The datasheet's cost table.
+   * - F3
+     - The solver's error was not stated. With the macro decks' settings (gear, trtol 10, bypass, vntol 0.1 mV, abstol 10 pA, a 2 ns step cap), the trim read at ss_1v62_85 put CLK to the wordline at 2.292 ns against 2.179 ns with reltol 1e-4, default truncation, no bypass and a 10 ps step cap, the split at 431.4 against 425.3 mV, and CLK to the last Q at 3.196 against 3.066 ns (+4.2%), and the model was fitted to the looser runs.
+     - minor
+     - ``make band CORNER=...`` runs the trim read with both settings and prints each timing figure, the split and the read's three sequence separations from both runs with their differences (icemargin/band.py). The datasheet's Solver error section gives the band at ss_1v62_85 and ff_1v98_m40, and every timing table quotes it beside its figures.
+     - tests/test_band.py (known crossings and separations, unequal differences in both signs, a separation below its floor, a missing signal, a garbled or missing run, settings that are not the named ones). ``make band`` at ss_1v62_85 (CLK to Q +0.130 ns, split +6.1 mV) and ff_1v98_m40 (+0.032 ns, +21.3 mV).
+   * - F4
+     - The awake standby figure carried the solver's junction floor. leakage printed 18.7 nA for the awake array at ff_1v98_m40 and 85 C with ngspice's default gmin, while sleep_idle printed 11.58 nA for the same array with gmin = 1e-15, and the datasheet set sleep's 3.48 nA against the 18.7.
+     - minor
+     - The leakage bench uses the sleep decks' floors (gmin = 1e-15, abstol = 1e-14), and the datasheet compares sleep and awake on the same footing.
+     - leakage at ff_1v98_m40 and 85 C (the stretch row standby_leakage): 15.33 nA, 11.58 nA of array supply, as sleep_idle's array, and 3.75 nA of bitline leakage.
+   * - G4
+     - The cost levers could not reach 200 CPU-minutes. One process a bench saves about 3 minutes in all, memory and time-outs cut no CPU, and the rest needs about half the Newton iterations, while the loosenings tried so far moved pch_off_to_wl by 36 to 71 ps.
+     - serious
+     - Each lever was measured on one checkerboard's account at tt_1v80_25 first, and kept only where it did not widen the band. None was kept (design notes, "Newton iterations follow the step, not the tolerances"), and C3 stays open with the measured account and no claim of a 2-core fit.
+     - The checkerboard's account at tt_1v80_25 in the datasheet (12,449 points, 2,823 rejected, 63,640 iterations), and the lever table in the design notes: trapezoidal integration saved 19% of the analysis but put CLK to Q 186 ps above the tight run against 41 ps. The wrapper and its coverage get their lines in the cost table when they are built.
