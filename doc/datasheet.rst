@@ -1110,7 +1110,7 @@ Each macro bench runs its trim search and then its main run, one ngspice process
      -
      -
 
-The extra run took 26.1 minutes for checkerboard and 26.9 for checkerboard_inverse at ff_1v98_m40. Every time-out in the configuration is at least twice the longest run of its bench, 60 minutes for the checkerboards, 40 for readwrite and the model, and the value sits beside each ``minutes`` key. A block bench sample takes 0.5 s (cell_write) to 3.3 s (sleep_hold_snm) alone.
+The extra run took 26.1 minutes for checkerboard and 26.9 for checkerboard_inverse at ff_1v98_m40. Every time-out in the configuration is at least twice the longest run of its bench, 60 minutes for the checkerboards, 40 for readwrite and the model, and the value sits beside each ``minutes`` key. A block bench sample takes 0.5 s (cell_write) to 3.3 s (sleep_hold_snm) alone, and at most 7 s in the CI run, against their 5-minute time-outs.
 
 ngspice's account of the main run of one checkerboard and one readwrite at tt_1v80_25, from each bench's log (``rusage all``), in the CI run and after the slash in the loaded CI run. Times are in seconds, setup is the elapsed time before the first step, and the iterations include those of the rejected points:
 

@@ -196,7 +196,7 @@ Every macro bench had a 25-minute time-out, set from a quiet run in which the sl
 Newton iterations follow the step, not the tolerances
 -----------------------------------------------------
 
-The sign-off's CPU was 93.7 CPU-minutes over its 200 budget, and about half the Newton iterations of every macro run would have closed the gap. Each lever was first measured on one checkerboard's account at tt_1v80_25. With the decks' settings the checkerboard took 12,449 time points, 2,823 of them rejected, and 63,640 iterations (6.61 an accepted point, about 5.1 a point with the rejected ones), with 976 s of analysis (load 629 s, factor 202 s, solve 29 s) and 14 s of setup, one run with three to six others beside it. The accepted points crowd into the access: about 120 of 150 a cycle fall in the 6.5 ns after the rising edge, about 27 at the falling edge where the inputs change, and 200 in the first 7 ns of reset.
+The sign-off's CPU was 93.7 CPU-minutes over its 200 budget, and about half the Newton iterations of every macro run would have closed the gap. Each lever was first measured on one checkerboard's account at tt_1v80_25, in runs outside CI of the decks that this tree writes (extracted array, routed control netlist, schematic periphery). With the decks' settings the checkerboard took 12,449 time points, 2,823 of them rejected, and 63,640 iterations (6.61 an accepted point, about 5.1 a point with the rejected ones), with 976 s of analysis (load 629 s, factor 202 s, solve 29 s) and 14 s of setup, one run with three to six others beside it. The accepted points crowd into the access: about 120 of 150 a cycle fall in the 6.5 ns after the rising edge, about 27 at the falling edge where the inputs change, and 200 in the first 7 ns of reset.
 
 The tight run (reltol 1e-4, no bypass, a 10 ps step cap) of the trim read at tt_1v80_25 took 3.4 iterations a point, but on 4.6 times the points (1,804 against 395), so the high count a point comes from the long steps and not from the Newton tolerances. Every lever tried either moved nothing or widened the band:
 
@@ -241,7 +241,7 @@ The W, L and nf of every kit instance in the blocks, the extracted array and the
 Leakage bench with the solver's junction floor
 ----------------------------------------------
 
-The leakage bench ran with ngspice's default gmin, which puts 1 pS across every junction, about 2 pA at 1.98 V, as much as a cell device's true leakage at ff and 85 C. It printed 18.7 nA for the awake array at ff_1v98_m40 and 85 C, while sleep_idle, with gmin = 1e-15, printed 11.58 nA for the same array. The leakage bench now uses the sleep decks' floors (gmin = 1e-15, abstol = 1e-14), and prints 15.3 nA (11.58 nA of array supply and 3.75 nA of bitline leakage), so sleep and awake are compared on the same footing.
+The leakage bench ran with ngspice's default gmin, which puts 1 pS across every junction, about 2 pA at 1.98 V, as much as a cell device's true leakage at ff and 85 C. It printed 18.7 nA for the awake array at ff_1v98_m40 and 85 C, while sleep_idle, with gmin = 1e-15, printed 11.58 nA for the same array. The leakage bench now uses the sleep decks' floors (gmin = 1e-15, abstol = 1e-14), and prints 15.3 nA in the CI run at 4303907 (extracted array) (11.58 nA of array supply and 3.75 nA of bitline leakage), so sleep and awake are compared on the same footing.
 
 Memory a macro run, and the size bins
 -------------------------------------

@@ -167,10 +167,21 @@ def test_missing_run_folder_fails(tmp_path):
         band.band(MACRO, tmp_path / "absent")
 
 
-def test_missing_waves_fails(tmp_path):
+def changed_tight(tmp_path, change):
     run = copy_run(TIGHT, tmp_path / "tight")
-    (run / "waves.txt").unlink()
-    with pytest.raises(WaveformError, match="no waveform file"):
+    change(run)
+    return run
+
+
+@pytest.mark.parametrize("change, error, match", [
+    (lambda folder: (folder / "waves.txt").unlink(), WaveformError, "no waveform file"),
+    (lambda folder: (folder / "trim_code0.sp").rename(folder / "trim_code1.sp"), BandError,
+     "code 0 with the macro settings and at code 1"),
+    (lambda folder: (folder / "trim_code0.sp").unlink(), BandError, "no trim_codeN.sp deck"),
+], ids=["missing waves", "codes that differ", "no deck"])
+def test_broken_tight_run_fails(tmp_path, change, error, match):
+    run = changed_tight(tmp_path, change)
+    with pytest.raises(error, match=match):
         band.band(MACRO, run)
 
 
@@ -249,20 +260,6 @@ def test_missing_sequence_signal_exits_non_zero(tmp_path):
     result = run_band(MACRO, run)
     assert result.returncode == 1
     assert result.stderr.strip() == "band: no vector pch_n in the waveform"
-
-
-def test_codes_that_differ_fail(tmp_path):
-    run = copy_run(TIGHT, tmp_path / "tight")
-    (run / "trim_code0.sp").rename(run / "trim_code1.sp")
-    with pytest.raises(BandError, match="code 0 with the macro settings and at code 1"):
-        band.band(MACRO, run)
-
-
-def test_run_without_deck_fails(tmp_path):
-    run = copy_run(TIGHT, tmp_path / "tight")
-    (run / "trim_code0.sp").unlink()
-    with pytest.raises(BandError, match="no trim_codeN.sp deck"):
-        band.band(MACRO, run)
 
 
 def test_settings_that_did_not_reach_the_bench_fail():
