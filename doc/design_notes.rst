@@ -247,3 +247,68 @@ Memory a macro run, and the size bins
 -------------------------------------
 
 The datasheet said that every kit MOS instance built all 48 size bins of its model, about 1.0 MB each. With W, L and nf as plain numbers on the instance line, which every block and netlist here has, ngspice keeps only the used bin, and an instance costs about 0.8 MB, most of it the copy of the kit's subcircuit body. A macro run still holds 3.1 GB, which only the kit's model files or ngspice could change.
+
+Charge budget of a cycle
+------------------------
+
+The lean supply row (at most 120 uA at tt_1v80_25, 50 MHz) allows 2.4 pC a cycle. The supply bench feeds each block instance through its own 0 V source in its copy of the top level and prints each block's charge in every cycle. On commit d86fc65 (extracted array, schematic periphery, routed control logic) it printed 168.0 uA, 3.36 pC a cycle, split as follows. The budget column is what each block must come down to, and the lever is the change that is meant to get it there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Read (pC)
+     - Write (pC)
+     - Mean (pC)
+     - Budget (pC)
+     - Lever
+   * - Control logic
+     - 0.938
+     - 1.194
+     - 1.066
+     - 0.70
+     - A clock tree short enough that the inputs need no hold buffers (16 delay cells and the tree's buffers switch every cycle), cheaper registers where no reset or second output is needed, and smaller output drivers where the separations allow
+   * - Precharge
+     - 1.093
+     - 0.838
+     - 0.966
+     - 0.62
+     - The wordline closes as SAE fires, so a read's selected bitlines swing about the split at SAE (431 mV at ss_1v62_85, 571 mV at tt) instead of fully. The half-selected columns and every write still swing fully, and the latch's low node is restored through the data line when the isolation reopens
+   * - Sense amplifiers
+     - 0.753
+     - 0.212
+     - 0.483
+     - 0.30
+     - Smaller latch, detector and isolation-control devices, where the offset row (at most 12 mV, 5.2 to 5.9 mV now) allows, since each sense node goes to 0 V in every read
+   * - Decoder
+     - 0.426
+     - 0.451
+     - 0.439
+     - 0.42
+     - Unchanged in the main. The row's close gate adds a little, and a smaller pre-inverter may pay for it
+   * - Replica timing
+     - 0.279
+     - 0.273
+     - 0.276
+     - 0.22
+     - RWL falls with the selected wordline, so RBL stops near the detector's trip in a read instead of reaching 0 V
+   * - SAE driver
+     - 0.212
+     - 0.007
+     - 0.110
+     - 0.08
+     - Less SAE load in the amplifiers
+   * - Array and column
+     - 0.001
+     - 0.045
+     - 0.023
+     - 0.02
+     - None
+   * - Sum
+     - 3.70
+     - 3.02
+     - 3.36
+     - 2.36
+     -
+
+Closing the wordline alone cannot reach 2.4 pC, because a write's 16 columns and the amplifiers' sense nodes swing fully whatever the wordline does. The control logic and the amplifiers carry 0.55 pC of the 1.0 pC cut, so all three levers are needed. Where the measured sum stays above 2.4 pC, supply_current_lean stays in signoff/pending with its figure and this budget beside it.
