@@ -2,8 +2,8 @@
 import sys
 
 from icemargin import sleep_solve, solver, waveform
-from icemargin.macro_deck import BLOCKS, environment, flop_conditions, idle_conditions, read_measures, run_ngspice, write_deck
-from icemargin.macro_score import check_cells, footer_drop, read_timing, score, sequence_figures, supply_by_block
+from icemargin.macro_deck import environment, flop_conditions, idle_conditions, read_measures, run_ngspice, write_deck
+from icemargin.macro_score import check_cells, footer_drop, read_timing, score, sequence_figures
 from icemargin.macro_stimulus import (FIRST_ACCESS, INIT_EDGES, PERIOD, RESET_RELEASE, WAKE_EDGE, ArrayState,
                                       BenchError, Cycle, Stimulus, as_expected, checkerboard_cycles,
                                       readwrite_cycles, readwrite_pattern, schedule, supply_current_cycles)
@@ -157,8 +157,6 @@ def run_macro(name, run_dir, vdd, corner):
         figures["access_ns"] = round(max(times), 4)
     if name == "supply_current":
         figures["idd_ua"] = round(waveform.average_current_ua(table, "idd", edges[0], edges[-1] + PERIOD), 3)
-        for key, value in supply_by_block(table, cycles, edges, BLOCKS).items():
-            figures[key] = round(value, 4)
     for key, value in sequence_figures(table, windows, vdd).items():
         figures[key] = round(value, 4)
     for key, value in read_timing(table, windows, vdd).items():

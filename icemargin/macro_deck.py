@@ -226,49 +226,6 @@ def initial_conditions(state, vdd, solved=None):
     return lines
 
 
-# each block on its own supply
-
-BLOCK_SUPPLIES = {"icemargin_control": "control", "icemargin_decoder": "decoder", "icemargin_array": "array",
-                  "icemargin_replica": "replica", "icemargin_sae_driver": "sae_driver",
-                  "icemargin_precharge": "precharge", "icemargin_column": "column",
-                  "icemargin_sense_amp": "sense_amp"}
-BLOCKS = list(dict.fromkeys(BLOCK_SUPPLIES.values()))
-
-
-def block_supplies(text):
-    """The macro netlist with every block instance on its own supply, joined to VDD by a 0 V source.
-
-    Returns the text and the blocks, in order. An instance with a VDD port whose subcircuit is not
-    a known block fails, so that no current goes uncounted.
-    """
-    lines = []
-    inside = False
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == "icemargin_macro":
-            inside = True
-        elif fields and fields[0].lower() == ".ends" and inside:
-            lines += ["", "* block supplies, 0 V each, for the supply bench's account"]
-            lines += [f"vsupply_{block} VDD vdd_{block} 0" for block in BLOCKS]
-            inside = False
-        elif inside and fields and fields[0][0] in "xX" and "VDD" in fields[1:-1]:
-            block = BLOCK_SUPPLIES.get(fields[-1])
-            if block is None:
-                raise BenchError(f"instance {fields[0]} of {fields[-1]} sits on VDD but is no known block")
-            fields = [f"vdd_{block}" if field == "VDD" else field for field in fields]
-            line = " ".join(fields)
-        lines.append(line)
-    if not any(line.startswith("vsupply_") for line in lines):
-        raise BenchError("no icemargin_macro subcircuit to give its blocks their own supplies")
-    return "\n".join(lines) + "\n"
-
-
-def macro_copy(run_dir, path):
-    copy = run_dir / "icemargin_macro_blocks.spice"
-    copy.write_text(block_supplies(Path(path).read_text()))
-    return copy
-
-
 # deck
 
 SAVED = (["clk", "pch_n", "wlen", "wren", "sae", "rwl", "sel", "sel_n", "tap", "last", "vssa"]
@@ -288,13 +245,12 @@ def write_deck(run_dir, name, stimulus, state, measure_times, vdd, corner, extra
     netlists, setting, factor = wire_scaled(
         run_dir, corner, [os.environ["SIGNOFF_NETLIST"], CONTROL_NETLIST, MACRO_NETLIST])
     cells = bench_cells(run_dir)
-    macro = macro_copy(run_dir, netlists[2])
     lines = [
         f"* icemargin macro bench {name}",
         f".include {header}",
         *[f".include {path}" for path in netlists[:2]],
         f".include {cells}",
-        f".include {macro}",
+        f".include {netlists[2]}",
         "",
         f"* wire capacitance at {setting} passives, {factor} times nominal",
         "",
@@ -321,8 +277,7 @@ def write_deck(run_dir, name, stimulus, state, measure_times, vdd, corner, extra
     saves = " ".join(vector_expression(v) for v in SAVED) + " " + " ".join(f"v({q.lower()})" for q in OUTPUTS)
     lets = [f"let {v} = {vector_expression(v)}" for v in SAVED] + [f"let {q.lower()} = v({q.lower()})" for q in OUTPUTS]
     lets.append("let idd = -i(vmacro)")
-    lets += [f"let idd_{block} = i(v.xdut.vsupply_{block})" for block in BLOCKS]
-    names = " ".join(SAVED + [q.lower() for q in OUTPUTS] + ["idd"] + [f"idd_{block}" for block in BLOCKS])
+    names = " ".join(SAVED + [q.lower() for q in OUTPUTS] + ["idd"])
     cell_saves = []
     for row in range(ROWS):
         cell_saves.append("save " + " ".join(f"v({node})" for column in range(COLUMNS)
@@ -345,7 +300,7 @@ def write_deck(run_dir, name, stimulus, state, measure_times, vdd, corner, extra
         "set wr_vecnames",
         "* Print time to 12 digits, because steps near edges are as short as 30 fs at 1 us",
         "option numdgt=12",
-        f"save {saves} i(vmacro) " + " ".join(f"i(v.xdut.vsupply_{block})" for block in BLOCKS),
+        f"save {saves} i(vmacro)",
         *cell_saves,
         "* Start from the .ic states without an operating point. At the cold corners the operating point",
         "* took over 2 minutes of gmin stepping, and RST_N holds the logic for 7 ns while the rest settles.",

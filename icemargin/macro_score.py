@@ -147,33 +147,3 @@ def footer_drop(table, windows):
     start, _, cycle = windows[worst]
     print(f"footer drop {peaks[worst] * 1e3:.2f} mV at most, in {access_label(cycle, start)}", flush=True)
     return {"footer_drop_mv": peaks[worst] * 1e3}
-
-
-def supply_by_block(table, cycles, edges, blocks):
-    """Each block's average current and its charge in every cycle, and by kind of access.
-
-    Returns {block}_ua over the whole window and {block}_{kind}_pc, the mean charge of a read or a
-    write, printed with every cycle's charge by block.
-    """
-    stop = edges[-1] + PERIOD
-    figures = {}
-    charges = {}
-    for block in blocks:
-        figures[f"{block}_ua"] = waveform.average_current_ua(table, f"idd_{block}", edges[0], stop)
-        charges[block] = [waveform.average_current_ua(table, f"idd_{block}", edge, edge + PERIOD) * PERIOD * 1e6
-                          for edge in edges]
-
-    # every cycle, in pC
-    print("charge a cycle by block, pC: " + " ".join(blocks), flush=True)
-    for index, cycle in enumerate(cycles):
-        values = " ".join(f"{charges[block][index]:.4f}" for block in blocks)
-        print(f"cycle {index} {cycle.kind} {cycle.word}: {values}", flush=True)
-
-    # mean of each kind
-    for kind in sorted({cycle.kind for cycle in cycles}):
-        picked = [index for index, cycle in enumerate(cycles) if cycle.kind == kind]
-        for block in blocks:
-            figures[f"{block}_{kind}_pc"] = sum(charges[block][i] for i in picked) / len(picked)
-    total = sum(figures[f"{block}_ua"] for block in blocks)
-    print(f"blocks sum to {total:.2f} uA", flush=True)
-    return figures
