@@ -251,7 +251,7 @@ The datasheet said that every kit MOS instance built all 48 size bins of its mod
 Charge budget of a cycle
 ------------------------
 
-The lean supply row (at most 120 uA at tt_1v80_25, 50 MHz) allows 2.4 pC a cycle. The supply bench feeds each block instance through its own 0 V source in its copy of the top level and prints each block's charge in every cycle. On commit d86fc65 (extracted array, schematic periphery, routed control logic) it printed 168.0 uA, 3.36 pC a cycle, split as follows. The budget column is what each block must come down to, and the lever is the change that is meant to get it there.
+The lean supply row (at most 120 uA at tt_1v80_25, 50 MHz) allows 2.4 pC a cycle. The split below comes from one run of the supply bench at commit d86fc65, which fed each block instance through its own 0 V source in the bench's copy of the top level and printed each block's charge in every cycle (extracted array, schematic periphery, routed control logic, outside CI). It printed 168.0 uA, 3.36 pC a cycle. That change to the decks is reverted here, because the benches that start asleep could not set the node behind the macro's VDD pin, and it is carried with the lean read's work on the branch integrate. The budget column is what each block must come down to, and the lever is the change that is meant to get it there.
 
 .. list-table::
    :header-rows: 1
