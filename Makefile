@@ -26,16 +26,18 @@ build/setup.stamp: requirements.txt
 	@touch $@
 
 # control logic, synthesised onto sky130_fd_sc_hd, placed and routed by the stock flow,
-# and written as SPICE with its extracted wire loads
+# and written as SPICE with its extracted wire loads and its cells extracted from their layouts
 control: build/control/icemargin_control.spice
 
 build/control/icemargin_control.spice: rtl/icemargin_control.sv flow/control_synth.tcl flow/config.mk \
 		flow/icemargin_control.sdc flow/dont_touch.tcl flow/pre_cts.tcl flow/post_cts.tcl flow/final_sta.tcl \
-		icemargin/control_netlist.py icemargin/logic_flow.py
+		icemargin/control_netlist.py icemargin/logic_flow.py icemargin/kit_cells.py
 	@mkdir -p build/control
 	$(PYTHON) -m icemargin.logic_flow --work build/control
+	$(PYTHON) -m icemargin.kit_cells build/control/icemargin_control_routed.json build/control/kit_cells.spice
 	$(PYTHON) -m icemargin.control_netlist build/control/icemargin_control_routed.json $@ \
-	  --spef build/control/flow/results/sky130hd/icemargin_control/base/6_final.spef
+	  --spef build/control/flow/results/sky130hd/icemargin_control/base/6_final.spef \
+	  --cell-library build/control/kit_cells.spice
 
 # generated netlists, typed out again from their scripts
 netlists:

@@ -6,7 +6,8 @@ from icemargin.macro_deck import environment, flop_conditions, idle_conditions, 
 from icemargin.macro_score import check_cells, footer_drop, read_timing, score, sequence_figures
 from icemargin.macro_stimulus import (FIRST_ACCESS, INIT_EDGES, PERIOD, RESET_RELEASE, WAKE_EDGE, ArrayState,
                                       BenchError, Cycle, Stimulus, as_expected, checkerboard_cycles,
-                                      readwrite_cycles, readwrite_pattern, schedule, supply_current_cycles)
+                                      readwrite_cycles, readwrite_pattern, schedule, supply_current_cycles,
+                                      toggle_cycles)
 
 SPLIT_MINIMUM_MV = 90.0
 
@@ -120,7 +121,7 @@ def run_macro(name, run_dir, vdd, corner):
         state = ArrayState(lambda r, c: 1 - (((r + c) % 2) != inverse))
         late = False
     elif name == "supply_current":
-        cycles = supply_current_cycles()
+        cycles = toggle_cycles() + supply_current_cycles()
         state = ArrayState(lambda r, c: (r + c) % 2)
         late = True
     else:
@@ -156,7 +157,9 @@ def run_macro(name, run_dir, vdd, corner):
             raise BenchError("no read changed a bit, so no access time was taken")
         figures["access_ns"] = round(max(times), 4)
     if name == "supply_current":
-        figures["idd_ua"] = round(waveform.average_current_ua(table, "idd", edges[0], edges[-1] + PERIOD), 3)
+        toggled = len(toggle_cycles())
+        figures["idd_toggle_ua"] = round(waveform.average_current_ua(table, "idd", edges[0], edges[toggled]), 3)
+        figures["idd_ua"] = round(waveform.average_current_ua(table, "idd", edges[toggled], edges[-1] + PERIOD), 3)
     for key, value in sequence_figures(table, windows, vdd).items():
         figures[key] = round(value, 4)
     for key, value in read_timing(table, windows, vdd).items():

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONTROL_NETLIST = ROOT / "build" / "control" / "icemargin_control.spice"
 MACRO_NETLIST = ROOT / "spice" / "icemargin_macro.spice"
 LIMITS = ROOT / "signoff" / "icemargin.limits.toml"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = ROOT / "build" / "control" / "kit_cells.spice"
 
 # Wire capacitance at the kit's high and low interconnect corners against nominal: a met2 line
 # at minimum spacing over substrate in the kit's OpenRCX rules (max, nom and min), 1.088 and
@@ -36,16 +36,17 @@ def environment():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(os.environ[name]).is_file():
             raise BenchError(f"{name} names a missing file {os.environ[name]}")
-    if not CONTROL_NETLIST.is_file():
-        raise BenchError(f"no control netlist {CONTROL_NETLIST}: run make control first")
+    for path in (CONTROL_NETLIST, KIT_CELLS):
+        if not path.is_file():
+            raise BenchError(f"no {path}: run make control first")
     return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
 
 
 def bench_cells(run_dir):
-    """Write the kit cells the bench itself uses and the control netlist lacks."""
+    """Write the extracted kit cells that the bench itself uses and the control netlist lacks."""
     defined = set(re.findall(r"^\.subckt\s+(\S+)", CONTROL_NETLIST.read_text(), re.M | re.I))
     library = read_cell_library(KIT_CELLS)
-    text = ["* bench cells from the kit"]
+    text = ["* bench cells, extracted from the kit's layouts"]
     for name in ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"):
         if name in defined:
             continue

@@ -172,6 +172,27 @@ def checkerboard_cycles(inverse):
     return cycles
 
 
+def toggle_cycles(pairs=8):
+    """Write-read pairs at the highest activity, from the checkerboard.
+
+    Each write stores the inverse checkerboard word into words 0 up, so it flips every bit of its
+    word, and each read takes a word of 16 to 31 whose checkerboard word is the complement of the
+    word read before, so every Q toggles. The address changes on every edge.
+    """
+    if not 1 <= pairs <= 16:
+        raise BenchError(f"{pairs} toggle pairs, 1 to 16 fit the two halves of the array")
+    unread = list(range(16, 32))
+    wanted = 0x00
+    cycles = []
+    for index in range(pairs):
+        word = next(w for w in unread if checkerboard_word(w) == wanted)
+        unread.remove(word)
+        cycles += [Cycle("write", index, checkerboard_word(index, inverse=True), label="toggle"),
+                   Cycle("read", word, label="toggle")]
+        wanted ^= 0xFF
+    return cycles
+
+
 def supply_current_cycles():
     cycles = []
     for index in range(4):

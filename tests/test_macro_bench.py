@@ -31,6 +31,40 @@ def test_checkerboard_words_follow_row_and_column():
             assert (stimuli.checkerboard_word(word) >> bit) & 1 == (r + c) % 2 == (row + (word & 1)) % 2
 
 
+# supply bench's toggle pairs
+
+def test_toggle_writes_flip_every_bit_of_their_word():
+    state = stimuli.ArrayState(lambda r, c: (r + c) % 2)
+    writes = [c for c in stimuli.toggle_cycles() if c.kind == "write"]
+    assert [c.word for c in writes] == list(range(8))
+    for cycle in writes:
+        assert state.read(cycle.word) ^ cycle.data == 0xFF
+        state.write(cycle.word, cycle.data)
+
+
+def test_toggle_reads_return_the_complement_of_the_read_before():
+    state = stimuli.ArrayState(lambda r, c: (r + c) % 2)
+    cycles = stimuli.toggle_cycles(16)
+    for cycle in cycles:
+        if cycle.kind == "write":
+            state.write(cycle.word, cycle.data)
+    reads = [state.read(c.word) for c in cycles if c.kind == "read"]
+    assert sorted(c.word for c in cycles if c.kind == "read") == list(range(16, 32))
+    assert reads[0] == 0x00
+    assert all(first ^ second == 0xFF for first, second in zip(reads, reads[1:]))
+
+
+def test_toggle_pairs_change_the_address_on_every_edge():
+    cycles = stimuli.toggle_cycles()
+    assert [c.kind for c in cycles] == ["write", "read"] * 8
+    assert all(first.word != second.word for first, second in zip(cycles, cycles[1:]))
+
+
+def test_toggle_pairs_beyond_the_array_half_fail():
+    with pytest.raises(stimuli.BenchError, match="17 toggle pairs"):
+        stimuli.toggle_cycles(17)
+
+
 # initial patterns
 
 def test_readwrite_starts_at_complement_of_first_write():
