@@ -61,13 +61,15 @@ module icemargin_control (
 
     // access clear
     // The replica tap ends a read and the last tap ends a write, whatever the trim.
-    assign access_clear_n = reset_sync[1] & ~(we_q ? LAST : TAP);
+    assign access_clear_n = RST_N & ~(we_q ? LAST : TAP);
 
     // access register
     // No access starts on the edge that enters sleep or on the edge that leaves it.
+    // Like the sleep register, it clears on RST_N and takes EN only once the
+    // synchroniser has released, so a release near an edge finds D and Q both low.
     always_ff @(posedge CLK or negedge access_clear_n) begin
         if (!access_clear_n) access_q <= 1'b0;
-        else                 access_q <= EN & ~SLEEP & ~sleep_q;
+        else                 access_q <= EN & ~SLEEP & ~sleep_q & reset_sync[1];
     end
 
     // wordline enable delay
