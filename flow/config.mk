@@ -32,16 +32,18 @@ export PRE_FLOORPLAN_TCL = $(CONTROL_FLOW_DIR)/dont_touch.tcl
 export DONT_BUFFER_PORTS = 1
 
 # repair
-export HOLD_SLACK_MARGIN = 0.1
+# Repair hold to zero slack, not beyond. The inputs keep only about 0.1 ns of
+# hold slack at the slow corner, and a margin put a delay cell on each of them.
+export HOLD_SLACK_MARGIN = 0
 export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 
-# clock tree
-# The stock tree balances its two leaves with a clkbuf_16 dummy load whose open
-# output switches on every clock edge. With 17 sinks the skew does not need it,
-# and it costs supply current and about 2% of every macro run's time.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+# clock
+# The clock gets no tree, so the CLK port drives all 18 register clock pins as
+# one net. A tree's insertion delay at the fast corner exceeded the 0.5 ns input
+# hold, and the tree and the delay cells that it forced on the inputs switched
+# every cycle.
 export PRE_CTS_TCL = $(CONTROL_FLOW_DIR)/pre_cts.tcl
 export POST_CTS_TCL = $(CONTROL_FLOW_DIR)/post_cts.tcl
 

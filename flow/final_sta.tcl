@@ -10,8 +10,8 @@ foreach lib $::env(FAST_LIB_FILES) {
 }
 read_db $::env(CONTROL_FINAL_ODB)
 
-# constraints with the tree built, and the extracted wires
-set ::clock_tree_built 1
+# constraints with the clock propagated, and the extracted wires
+set ::clock_propagated 1
 read_sdc $::env(CONTROL_SDC)
 read_spef $::env(CONTROL_FINAL_SPEF)
 

@@ -5,7 +5,7 @@ current_design icemargin_control
 # clock
 create_clock -name clk -period 20.0 [get_ports CLK]
 set_clock_uncertainty 0.1 [all_clocks]
-if { [info exists ::clock_tree_built] && $::clock_tree_built } {
+if { [info exists ::clock_propagated] && $::clock_propagated } {
   set_propagated_clock [all_clocks]
 }
 

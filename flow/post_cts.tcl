@@ -1,13 +1,10 @@
-# icemargin control timing repair after the clock tree
+# icemargin control timing repair after the clock tree step
 
-# Repair with the tree built and the constraints read again, because the
-# stock step repairs against the port budgets of an ideal clock.
-set ::clock_tree_built 1
+# Repair with the clock propagated and the constraints read again, because the
+# stock step repairs against an ideal clock.
+set ::clock_propagated 1
 read_sdc $::env(CONTROL_SDC)
 estimate_parasitics -placement
 repair_timing_helper
 detailed_placement
 check_placement -verbose
-
-# mark the SEL register again
-set_dont_touch [get_cells u_sel]
