@@ -33,7 +33,7 @@ export DONT_BUFFER_PORTS = 1
 
 # repair
 # Repair hold to zero slack, not beyond. The inputs keep only about 0.1 ns of
-# hold slack at the slow corner, and a margin put a delay cell on each of them.
+# hold slack at the slow corner, so a 0.1 ns margin still put delay cells on them.
 export HOLD_SLACK_MARGIN = 0
 export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
@@ -41,7 +41,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 
 # clock
 # The clock gets no tree, so the CLK port drives all 18 register clock pins as
-# one net. A tree's insertion delay at the fast corner exceeded the 0.5 ns input
+# one net. A tree's insertion delay at the slow corner exceeded the 0.5 ns input
 # hold, and the tree and the delay cells that it forced on the inputs switched
 # every cycle.
 export PRE_CTS_TCL = $(CONTROL_FLOW_DIR)/pre_cts.tcl
