@@ -1000,7 +1000,7 @@ The transistor reads carry the decks' solver settings, which put CLK to Q 4.2% l
 Control logic
 -------------
 
-The control logic (``rtl/icemargin_control.sv``) is synthesised onto sky130_fd_sc_hd with Yosys and placed and routed by the kit's stock OpenROAD flow (``make control``, ``flow/``), which places exactly the synthesised netlist. The cells that set the access sequence (the WLEN delay chain, the sequencing gates and the select register with its drivers) are kept as synthesised, the ports get no buffers, and the clock tree has three clkbuf_8 and no dummy load. Hold repair adds 16 dlygate4sd3_1 cells: 15 on the inputs A, D, WE and SLEEP, because the inputs may change 0.5 ns after the edge at the pins while the clock reaches the registers through the tree, and one between the reset synchroniser and the access clear, for the access register's removal check. The sleep register clears on RST_N and takes SLEEP only once the synchroniser has released, the access register's input is EN and not SLEEP and not the sleep register, PCH_N is the OR of the access register, RWL and the sleep register, SLEEP_N is the sleep register through an inv_4, READ is the inverse of the registered WE, and WLEN is the AND of the access register and its delayed copy, gated off by a read's TAP through an and2b_1. The routed netlist, with each net's extracted capacitance, is what every macro bench simulates. The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with every cell and wire derated by 5%. TAP, LAST and RWL are self-timed returns and the outputs drive analog blocks, so their timing is the access sequence above, measured on transistors.
+The control logic (``rtl/icemargin_control.sv``) is synthesised onto sky130_fd_sc_hd with Yosys and placed and routed by the kit's stock OpenROAD flow (``make control``, ``flow/``), which places exactly the synthesised netlist. The cells that set the access sequence (the WLEN delay chain, the sequencing gates and the select register with its drivers) are kept as synthesised, the ports get no buffers, and the clock gets no tree, so CLK drives the clock pins of all 18 registers as one net. Hold repair adds no cells, because the inputs, which may change 0.5 ns after the edge, still arrive after the clock has reached every register. The sleep and access registers clear on RST_N and take SLEEP and EN only once the synchroniser has released, the access register's input is EN and not SLEEP and not the sleep register, PCH_N is the OR of the access register, RWL and the sleep register, SLEEP_N is the sleep register through an inv_4, READ is the inverse of the registered WE, and WLEN is the AND of the access register and its delayed copy, gated off by a read's TAP through an and2b_1. The routed netlist, with each net's extracted capacitance, is what every macro bench simulates. The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with every cell and wire derated by 5%. TAP, LAST and RWL are self-timed returns and the outputs drive analog blocks, so their timing is the access sequence above, measured on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -1010,16 +1010,16 @@ The control logic (``rtl/icemargin_control.sv``) is synthesised onto sky130_fd_s
      - Result
    * - Worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 8.636 ns
+     - 9.681 ns
    * - Worst hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.107 ns
+     - 0.121 ns
    * - Detailed-route violations
      - 0
      - 0
-   * - Cells, with the clock tree and hold buffers
+   * - Cells
      -
-     - 53
+     - 35
 
 The logic bench (logic_bench) is a self-checking Icarus testbench of the synthesised netlist, on the kit's functional cell models, around the real-number model with its committed parameters. It writes and reads every word, offers WE with EN low, writes and reads neighbouring words back to back, asserts RST_N in the middle of a read and of a write and then checks every other word, releases RST_N 1 ps after, 1 ps before and exactly at a rising edge of CLK and checks that the first two edges after release are ignored and the third performs its access, enters sleep right after a write and a read with accesses offered while asleep, stops the clock for 2 us in sleep and wakes with a write offered on the waking edge, wakes with an access on the very next edge, asserts RST_N in sleep with the clock running and with it stopped and checks every word after, and runs 400 random cycles from a fixed seed against a reference memory. While asleep it checks that SLEEP_N is low, PCH_N high and WLEN low. Q is checked 5 ns after every edge and again just before the next, and every cycle counts its WLEN pulses.
 

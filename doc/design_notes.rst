@@ -88,6 +88,11 @@ Clock tree and hold repair blocked by the select register
 
 The control logic's flow marks the cells that set the access sequence (the WLEN delay chain, the sequencing gates, the select register and its drivers) as dont_touch, so that the resizer cannot move the separations that the macro benches measure. Clock tree synthesis then stopped with ODB-0370, because it could not connect the tree to the select register's clock pin, and hold repair stopped with RSZ-3009 on A[0], whose only load was that register. The register is now released for the clock tree and for hold repair and marked again after them, so the tree reaches its clock pin and the hold buffer on A[0] sits ahead of its D pin. Its cell type is unchanged, which the flow script checks for all ten marked cells.
 
+Clock tree and hold cells in the supply current
+-----------------------------------------------
+
+The clock tree (three clkbuf_8) reached the registers 0.49 to 0.55 ns after CLK at the slow corner, later than the inputs may change, so hold repair put a dlygate4sd3_1 on 15 of them. A sixteenth sat between the reset synchroniser and the access clear, for the access register's removal check. All 19 cells switched in every cycle. The flow now keeps clock tree synthesis off CLK (``set_cts_config -skip_nets``), so the CLK port drives the 18 register clock pins as one net, with 13.5 ps of skew at the fast corner and 29 ps at the slow one. The select register is no longer released around the tree step. Hold is repaired to zero slack, because the inputs keep only about 0.14 ns at the slow corner after routing, and less in the estimates before it, so a 0.1 ns margin still put delay cells on them. The access register now clears on RST_N, as the sleep register does, and its input waits for the synchroniser, so a release near an edge finds its input and output both low and there is no removal check left from the synchroniser. The routed block has 35 cells against 53.
+
 Constant net in the reset synchroniser
 --------------------------------------
 
