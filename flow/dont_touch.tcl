@@ -4,12 +4,12 @@
 # RTL places them, with their nets unbuffered, because the access sequence's
 # separations are measured on exactly these cells.
 set sequencing_cells {
-  u_wlen_delay_a u_wlen_delay_b u_wlen_delay_c
+  u_wlen_delay_a u_wlen_delay_b
   u_read_tap u_wlen u_wren u_pch_n u_read u_sleep_n
   u_sel u_sel_drive u_sel_n_drive
 }
 set sequencing_nets {
-  access_q access_mid_a access_mid_b access_delayed
+  access_q access_mid access_delayed
   read_tap WLEN WREN PCH_N READ SLEEP_N sel_q sel_q_n SEL SEL_N
 }
 

@@ -19,7 +19,7 @@ TYPICAL_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 # cells that the resizer must leave as the RTL places them
 SEQUENCING_CELLS = (
-    "u_wlen_delay_a", "u_wlen_delay_b", "u_wlen_delay_c",
+    "u_wlen_delay_a", "u_wlen_delay_b",
     "u_read_tap", "u_wlen", "u_wren", "u_pch_n", "u_read", "u_sleep_n",
     "u_sel", "u_sel_drive", "u_sel_n_drive",
 )

@@ -87,16 +87,15 @@ def test_missing_metrics_fail(tmp_path):
 # sequencing cells
 
 SYNTH = """
-  sky130_fd_sc_hd__dlygate4sd1_1 u_wlen_delay_a (.A(access_q), .X(access_mid_a));
-  sky130_fd_sc_hd__dlymetal6s6s_1 u_wlen_delay_b (.A(access_mid_a), .X(access_mid_b));
-  sky130_fd_sc_hd__dlymetal6s4s_1 u_wlen_delay_c (.A(access_mid_b), .X(access_delayed));
+  sky130_fd_sc_hd__dlygate4sd1_1 u_wlen_delay_a (.A(access_q), .X(access_mid));
+  sky130_fd_sc_hd__dlymetal6s4s_1 u_wlen_delay_b (.A(access_mid), .X(access_delayed));
   sky130_fd_sc_hd__and2b_1 u_read_tap (.A_N(we_q), .B(TAP), .X(read_tap));
-  sky130_fd_sc_hd__and3b_4 u_wlen (.A_N(read_tap), .B(access_q), .C(access_delayed), .X(WLEN));
+  sky130_fd_sc_hd__and3b_2 u_wlen (.A_N(read_tap), .B(access_q), .C(access_delayed), .X(WLEN));
   sky130_fd_sc_hd__and2_4 u_wren (.A(WLEN), .B(we_q), .X(WREN));
-  sky130_fd_sc_hd__or3_4 u_pch_n (.A(access_q), .B(RWL), .C(sleep_q), .X(PCH_N));
+  sky130_fd_sc_hd__or3_2 u_pch_n (.A(access_q), .B(RWL), .C(sleep_q), .X(PCH_N));
   sky130_fd_sc_hd__inv_2 u_read (.A(we_q), .Y(READ));
   sky130_fd_sc_hd__inv_4 u_sleep_n (.A(sleep_q), .Y(SLEEP_N));
-  sky130_fd_sc_hd__dfxbp_2 u_sel (.CLK(CLK), .D(A[0]), .Q(sel_q), .Q_N(sel_q_n));
+  sky130_fd_sc_hd__dfxbp_1 u_sel (.CLK(CLK), .D(A[0]), .Q(sel_q), .Q_N(sel_q_n));
   sky130_fd_sc_hd__inv_4 u_sel_drive (.A(sel_q_n), .Y(SEL));
   sky130_fd_sc_hd__inv_4 u_sel_n_drive (.A(sel_q), .Y(SEL_N));
 """
