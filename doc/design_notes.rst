@@ -88,11 +88,6 @@ Clock tree and hold repair blocked by the select register
 
 The control logic's flow marks the cells that set the access sequence (the WLEN delay chain, the sequencing gates, the select register and its drivers) as dont_touch, so that the resizer cannot move the separations that the macro benches measure. Clock tree synthesis then stopped with ODB-0370, because it could not connect the tree to the select register's clock pin, and hold repair stopped with RSZ-3009 on A[0], whose only load was that register. The register is now released for the clock tree and for hold repair and marked again after them, so the tree reaches its clock pin and the hold buffer on A[0] sits ahead of its D pin. Its cell type is unchanged, which the flow script checks for all ten marked cells.
 
-Clock tree and hold cells in the supply current
------------------------------------------------
-
-The clock tree (three clkbuf_8) reached the registers 0.49 to 0.55 ns after CLK at the slow corner, later than the inputs may change, so hold repair put a dlygate4sd3_1 on 15 of them. A sixteenth sat between the reset synchroniser and the access clear, for the access register's removal check. All 19 cells switched in every cycle. The flow now keeps clock tree synthesis off CLK (``set_cts_config -skip_nets``), so the CLK port drives the 18 register clock pins as one net, with 13.5 ps of skew at the fast corner and 29 ps at the slow one. The select register is no longer released around the tree step. Hold is repaired to zero slack, because the inputs keep only about 0.14 ns at the slow corner after routing, and less in the estimates before it, so a 0.1 ns margin still put delay cells on them. The access register now clears on RST_N, as the sleep register does, and its input waits for the synchroniser, so a release near an edge finds its input and output both low and there is no removal check left from the synchroniser. The routed block has 35 cells against 53.
-
 Constant net in the reset synchroniser
 --------------------------------------
 
@@ -317,3 +312,24 @@ The lean supply row (at most 120 uA at tt_1v80_25, 50 MHz) allows 2.4 pC a cycle
      -
 
 Closing the wordline alone cannot reach 2.4 pC, because a write's 16 columns and the amplifiers' sense nodes swing fully whatever the wordline does. The control logic and the amplifiers carry 0.55 pC of the 1.0 pC cut, so all three levers are needed. Where the measured sum stays above 2.4 pC, supply_current_lean stays in signoff/pending with its figure and this budget beside it.
+
+Control cells with their drawn junctions and wiring
+---------------------------------------------------
+
+The entries below were met when the control logic's kit cells were first simulated with their own capacitance. Figures are from single benches outside CI on the extracted array, the routed control netlist and the schematic periphery, at tt_1v80_25 unless an entry says otherwise.
+
+Kit cells simulated without their junctions or wiring
+-----------------------------------------------------
+
+The control netlist was written from the kit's cell netlists, which are LVS netlists: their transistors carry no junction areas or perimeters, and the cells' own wiring is absent. Only the routed wires between the cells were loaded, so none of the control logic's 53 cells switched its own diffusion or wiring capacitance in any macro bench or model fit deck, and the supply bench printed 168.1 uA. The kit cells are now extracted by Magic from their drawn layouts in the kit (``icemargin/kit_cells.py``, run by ``make control``), every transistor with its junction areas and perimeters and every wire of the cell with its capacitance, and each extracted cell is checked transistor for transistor against the kit's own netlist. The bench drivers and loads use the same extracted cells. On that view the supply bench printed 193.1 uA over its alternating pairs and 195.9 uA over toggling pairs that it now also runs (each write flipping every bit of its word, each read returning the complement of the read before), both over the 180 uA row (commit c2b58f1). A copy of the same deck with each block and each control cell on its own 0 V source put 77.5 uA of the 195.9 uA in the control logic: 32.4 uA in its 18 registers, 20.9 uA in the sequencing gates with the analog loads that they drive, 13.9 uA in the three clkbuf_8 of the clock tree, 5.8 uA in the three cells of the WLEN delay chain and 4.7 uA in the 16 hold cells.
+
+Clock tree and hold cells in the supply current
+-----------------------------------------------
+
+The clock tree reached the registers 0.49 to 0.55 ns after CLK at the slow corner, later than the inputs may change, so hold repair put a dlygate4sd3_1 on 15 inputs, and a sixteenth between the reset synchroniser and the access clear for the access register's removal check. Every one of those cells switched in every cycle. The flow now keeps clock tree synthesis off CLK (``set_cts_config -skip_nets``), so the CLK pin drives the 18 register clock pins as one net (18.7 fF of wire, about 51 fF with the pins), with 29 ps of skew at the slow corner and 13.5 ps at the fast one, and the clock's charge is the driver's outside the macro. Hold is repaired to zero slack, not to 0.1 ns, because the inputs keep only about 0.14 ns of hold slack after routing at the slow corner, and less in the estimates before it. The access register now clears on RST_N, as the sleep register does, and its input waits for the synchroniser, so a release near an edge finds its input and output both low and no removal check is left. The block has no clock tree and no hold cells, and the supply bench printed 176.2 uA over the toggling pairs with the control logic at 58.0 uA.
+
+The WLEN chain and the sequencing gates
+---------------------------------------
+
+With every register clocked straight from CLK, RA, SEL and WD settled 0.41 ns before WLEN started to conduct at ff_1v98_m40 (readwrite), against a 50 ps floor, so the WLEN chain lost its dlymetal6s6s_1 and keeps a dlygate4sd1_1 and a dlymetal6s4s_1. WLEN and PCH_N now come from and3b_2 and or3_2, and SEL from a dfxbp_1. WREN from an and2_2 was tried as well. It rose 64 ps after the selected wordline in a write, where the and2_4 had risen 34 ps before it, so the wordline opened ahead of the write drivers, and the array and the amplifiers drew 3.2 uA more than the smaller gate saved. WREN keeps its and2_4. With these changes the control logic draws 53.7 uA over the toggling pairs (31.3 uA in the registers, 19.0 uA in the gates, 3.6 uA in the chain), and the supply bench printed 172.6 uA over the toggling pairs and 170.3 uA over the alternating ones (commit f4b545c). RA, SEL and WD settle 0.25 ns before WLEN at ff_1v98_m40, and the read access time at ss_1v62_85 is 3.595 ns (checkerboard), over the leaner read's 3.3 ns aim and inside the 5 ns row.
+

@@ -142,8 +142,8 @@ def conform(cell, extracted, kit_ports, kit_text):
         raise NetlistError(f"{cell}: extracted ports {ports} differ from the kit netlist's {kit_ports}")
 
     body = []
+    wiring = {}
     devices = Counter()
-    capacitors = 0
     for line in joined:
         if line is header[0] or line.lower() == ".ends":
             continue
@@ -157,10 +157,20 @@ def conform(cell, extracted, kit_ports, kit_text):
                 raise NetlistError(f"{cell}: cannot read capacitor '{line}'")
             if re.fullmatch(r"0+(\.0*)?f?", words[3]):
                 continue
-            body.append(line)
-            capacitors += 1
+            try:
+                value = float(words[3].lower().removesuffix("f"))
+            except ValueError:
+                raise NetlistError(f"{cell}: cannot read capacitor '{line}'") from None
+            pair = tuple(sorted(words[1:3]))
+            wiring[pair] = wiring.get(pair, 0.0) + value
         else:
             raise NetlistError(f"{cell}: unexpected line '{line}' in the extracted netlist")
+
+    # Number the capacitors in node order, because Magic writes them in an order that
+    # changes from run to run.
+    body += [f"C{index} {first} {second} {wiring[(first, second)]:.6g}f"
+             for index, (first, second) in enumerate(sorted(wiring))]
+    capacitors = len(wiring)
 
     # the same transistors as the kit's own netlist
     expected = kit_devices(kit_text)

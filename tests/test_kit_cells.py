@@ -29,9 +29,15 @@ def test_ports_follow_the_kit_netlist():
 def test_junctions_and_wiring_are_kept_and_empty_capacitors_dropped():
     text, _, _ = conformed()
     assert "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15" in text
-    assert "C0 Y VGND 0.09986f" in text
-    assert "C1 " not in text
+    assert text.splitlines()[-3:] == ["C0 A VNB 0.13301f", "C1 VGND Y 0.09986f", ".ends"]
     assert text.endswith(".ends")
+
+
+def test_capacitors_come_out_in_one_order_whatever_their_order_in():
+    lines = EXTRACTED.splitlines()
+    shuffled = "\n".join(lines[:-4] + [lines[-2], lines[-4], lines[-3], lines[-1]])
+    assert shuffled != EXTRACTED.rstrip("\n")
+    assert conformed(shuffled)[0] == conformed()[0]
 
 
 def test_device_fields_of_a_transistor_and_a_resistor():
