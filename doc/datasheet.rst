@@ -3,7 +3,7 @@ icemargin datasheet
 
 icemargin is a 256-bit single-port synchronous 6T SRAM macro on SKY130 (sky130A), made as the retention register file of a microcontroller. It holds 32 words of 8 bits in 16 rows and 16 columns behind a 2:1 column mux, and it runs one read or one write a cycle at up to 50 MHz. Each storage node of the cell is pulled down by two separate nfet_01v8 fingers, the planar form of the two-fin driver of FinFET 6T cells, so the cell ratio is 2 and the read static noise margin is wide. The blocks are hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 under ordinary logic rules. The control logic is SystemVerilog, synthesised onto sky130_fd_sc_hd.
 
-The array, with its replica column and dummy row, is drawn and extracted (capacitance only). Every macro bench simulates that extracted array with the routed control netlist, which carries each net's extracted capacitance, and with the rest of the periphery as schematics with estimated wire loads. The cell margins and the sense offset come from block benches on the schematic. Each figure below names its source and its run:
+The array, with its replica column and dummy row, is drawn and extracted (capacitance only). Every macro bench simulates that extracted array with the routed control netlist, which carries each net's extracted capacitance and whose kit cells are extracted from their drawn layouts with their junctions and their own wiring, and with the rest of the periphery as schematics with estimated wire loads. The cell margins and the sense offset come from block benches on the schematic. Each figure below names its source and its run:
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ Ports
      - Function
    * - CLK
      - input
-     - An access starts on the rising edge.
+     - An access starts on the rising edge. CLK drives the clock pins of the control logic's 18 registers directly, with no buffer inside the macro, about 51 fF with its wire (18.7 fF of routed wire and 32.3 fF of pins in the kit's typical Liberty), so the clock's charge is drawn by the driver outside the macro.
    * - RST_N
      - input
      - Active low. Assertion is asynchronous and returns the control logic to idle (wordlines low, precharge on, awake). Release is synchronised to CLK, and the first two rising edges after release are ignored. The array keeps its data, except in a word whose write was cut short.
@@ -74,7 +74,7 @@ A, D, WE, EN and SLEEP may change from 0.5 ns after a rising edge of CLK, and mu
 Operation
 ---------
 
-An access starts on the rising edge of CLK when EN is high. A, D and WE are registered on the same edge, and SEL and SEL_N come from one register with complementary outputs. The access register sets, PCH_N turns the bitline precharge off, and after three kit delay cells WLEN opens the addressed wordline and the replica wordline RWL together. Eight replica bits on RWL pull the replica bitline down, and its detector fires a delay chain whose tap mux gives TAP at the code on TRIM. In a read, TAP and the registered read flag READ raise SAE in a driver beside the sense amplifiers, the amplifiers resolve the data lines, and the set-reset latch behind each amplifier drives Q. The same TAP closes WLEN through one gate of the control logic, so the wordline falls without waiting for the access register. In a write, the drivers pull the data line of each 0 low while WREN is high, READ holds SAE low, and the access ends on LAST, the end of the chain, whatever TRIM says. TAP or LAST clears the access register, and precharge returns once RWL has fallen.
+An access starts on the rising edge of CLK when EN is high. A, D and WE are registered on the same edge, and SEL and SEL_N come from one register with complementary outputs. The access register sets, PCH_N turns the bitline precharge off, and after two kit delay cells WLEN opens the addressed wordline and the replica wordline RWL together. Eight replica bits on RWL pull the replica bitline down, and its detector fires a delay chain whose tap mux gives TAP at the code on TRIM. In a read, TAP and the registered read flag READ raise SAE in a driver beside the sense amplifiers, the amplifiers resolve the data lines, and the set-reset latch behind each amplifier drives Q. The same TAP closes WLEN through one gate of the control logic, so the wordline falls without waiting for the access register. In a write, the drivers pull the data line of each 0 low while WREN is high, READ holds SAE low, and the access ends on LAST, the end of the chain, whatever TRIM says. TAP or LAST clears the access register, and precharge returns once RWL has fallen.
 
 The diagram shows a read of word 1 (0xAA) and the write of 0x55 to the same word on the next access, traced from readwrite at tt_1v80_25 on the extracted array in the CI run by ``python3 -m icemargin.plots``. Each character is 0.1 ns, the scale gives the time after the clock edge, and a signal is drawn high above VDD/2. WL0 is the row that holds word 1, and DL0 and DLB0 are the data lines of bit 0. The testbench changes every input 0.5 ns after the edge (X).
 
@@ -1000,7 +1000,7 @@ The transistor reads carry the decks' solver settings, which put CLK to Q 4.2% l
 Control logic
 -------------
 
-The control logic (``rtl/icemargin_control.sv``) is synthesised onto sky130_fd_sc_hd with Yosys and placed and routed by the kit's stock OpenROAD flow (``make control``, ``flow/``), which places exactly the synthesised netlist. The cells that set the access sequence (the WLEN delay chain, the sequencing gates and the select register with its drivers) are kept as synthesised, the ports get no buffers, and the clock gets no tree, so CLK drives the clock pins of all 18 registers as one net. Hold repair adds no cells, because the inputs, which may change 0.5 ns after the edge, still arrive after the clock has reached every register. The sleep and access registers clear on RST_N and take SLEEP and EN only once the synchroniser has released, the access register's input is EN and not SLEEP and not the sleep register, PCH_N is the OR of the access register, RWL and the sleep register, SLEEP_N is the sleep register through an inv_4, READ is the inverse of the registered WE, and WLEN is the AND of the access register and its delayed copy, gated off by a read's TAP through an and2b_1. The routed netlist, with each net's extracted capacitance, is what every macro bench simulates. The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with every cell and wire derated by 5%. TAP, LAST and RWL are self-timed returns and the outputs drive analog blocks, so their timing is the access sequence above, measured on transistors.
+The control logic (``rtl/icemargin_control.sv``) is synthesised onto sky130_fd_sc_hd with Yosys and placed and routed by the kit's stock OpenROAD flow (``make control``, ``flow/``), which places exactly the synthesised netlist. The cells that set the access sequence (the WLEN delay chain, the sequencing gates and the select register with its drivers) are kept as synthesised, the ports get no buffers, and the clock gets no tree, so CLK drives the clock pins of all 18 registers as one net. Hold repair adds no cells, because the inputs, which may change 0.5 ns after the edge, still arrive after the clock has reached every register. The sleep and access registers clear on RST_N and take SLEEP and EN only once the synchroniser has released, the access register's input is EN and not SLEEP and not the sleep register, PCH_N is the OR of the access register, RWL and the sleep register, SLEEP_N is the sleep register through an inv_4, READ is the inverse of the registered WE, and WLEN is the AND of the access register and its delayed copy, gated off by a read's TAP through an and2b_1. The routed netlist, with each net's extracted capacitance, is what every macro bench simulates. Its kit cells are extracted by Magic from the kit's drawn layouts (``icemargin/kit_cells.py``), so every transistor carries its junction areas and perimeters and every cell its own wiring capacitance, and each extracted cell is checked transistor for transistor against the kit's cell netlist, which carries neither. The benches' input buffers and output loads are the same extracted cells. The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with every cell and wire derated by 5%. TAP, LAST and RWL are self-timed returns and the outputs drive analog blocks, so their timing is the access sequence above, measured on transistors.
 
 .. list-table::
    :header-rows: 1

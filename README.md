@@ -1,6 +1,6 @@
 # icemargin
 
-icemargin is a 256-bit single-port synchronous 6T SRAM macro on SKY130 (sky130A), built as the retention register file of a microcontroller. It holds 32 words of 8 bits in 16 rows and 16 columns behind a 2:1 column mux, and runs one read or write a cycle at up to 50 MHz from 1.62 V to 1.98 V and from -40 C to 85 C. Each storage node of its cell is pulled down by two separate nfet_01v8 fingers, the planar form of the two-fin driver of FinFET 6T cells, which gives a cell ratio of 2 and with it a wide read static noise margin. The macro is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 under ordinary logic rules, with its control logic in SystemVerilog, synthesised onto sky130_fd_sc_hd and placed and routed by the kit's stock OpenROAD flow. The array with its replica column and dummy row is drawn by a short klayout.db script under the same rules, and every macro bench simulates its extracted netlist with the routed control netlist and its extracted wire loads. A real-number SystemVerilog model of the macro, fitted from block simulations, is its timing view and carries the control logic's self-checking bench.
+icemargin is a 256-bit single-port synchronous 6T SRAM macro on SKY130 (sky130A), built as the retention register file of a microcontroller. It holds 32 words of 8 bits in 16 rows and 16 columns behind a 2:1 column mux, and runs one read or write a cycle at up to 50 MHz from 1.62 V to 1.98 V and from -40 C to 85 C. Each storage node of its cell is pulled down by two separate nfet_01v8 fingers, the planar form of the two-fin driver of FinFET 6T cells, which gives a cell ratio of 2 and with it a wide read static noise margin. The macro is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 under ordinary logic rules, with its control logic in SystemVerilog, synthesised onto sky130_fd_sc_hd and placed and routed by the kit's stock OpenROAD flow. The array with its replica column and dummy row is drawn by a short klayout.db script under the same rules, and every macro bench simulates its extracted netlist with the routed control netlist, its extracted wire loads and its kit cells as extracted from their drawn layouts, with their junctions and their own wiring. A real-number SystemVerilog model of the macro, fitted from block simulations, is its timing view and carries the control logic's self-checking bench.
 
 ```
   CLK RST_N EN WE SLEEP A[4:0] D[7:0]                      TRIM[2:0]
@@ -106,7 +106,7 @@ make test       # the product tests
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | input | An access starts on the rising edge. |
+| CLK | input | An access starts on the rising edge. CLK drives the clock pins of the control logic's 18 registers directly, with no buffer inside the macro, about 51 fF with its wire, so the clock's charge is drawn by the driver outside the macro. |
 | RST_N | input | Active low. Assertion is asynchronous and returns the control logic to idle (wordlines low, precharge on, awake). WLEN and WREN are low and SLEEP_N is high as soon as RST_N is, and PCH_N and SAE are low once RWL and TAP have fallen. The address, data and WE registers are not reset, so an access cut short by reset never moves to another word. They load A, D and WE at every rising edge of CLK, in reset or not, so RA, WD, SEL, SEL_N and READ are unknown after power-up until the first rising edge of CLK, and keep their values through a reset. Q is not reset either. It holds the last word read, and after power-up it is unknown until the first read. Release is synchronised to CLK, and the first two rising edges after release are ignored. The array keeps its data, except in a word whose write was cut short. |
 | EN | input | Access enable, registered at the rising edge. Low means no access. |
 | SLEEP | input | Retention request, registered at the rising edge. While the registered SLEEP is high no access starts (EN is ignored), precharge is off, every wordline is held low, and the footer lets the array's source rail VSSA rise to its retention bias. CLK may stop after one rising edge with SLEEP high. The first rising edge with SLEEP low ends the sleep, and an access may start on the next edge. Reset clears it at once, and SLEEP is taken only from the third rising edge after release. The array keeps its data. |
@@ -125,7 +125,7 @@ Bit i of every word is stored in columns 2i (A[0] = 0) and 2i+1 (A[0] = 1) of th
 |---|---|
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make test` | the product tests in `tests/` |
-| `make control` | synthesises `rtl/icemargin_control.sv` with Yosys, places and routes it with the kit's stock OpenROAD flow (`flow/`), and writes the routed netlist with each net's extracted capacitance as `build/control/icemargin_control.spice` from the kit's cell netlists |
+| `make control` | synthesises `rtl/icemargin_control.sv` with Yosys, places and routes it with the kit's stock OpenROAD flow (`flow/`), extracts the kit cells that it and the benches use from the kit's drawn layouts with Magic (`build/control/kit_cells.spice`), and writes the routed netlist with each net's extracted capacitance and those cells as `build/control/icemargin_control.spice` |
 | `make model` | fits the real-number model (`model/icemargin_model.sv`) from block runs at tt_1v80_25, compares its access time with the extracted transistors on the reads of a checkerboard, and writes the fitted parameters to `model/icemargin_model_params.svh` |
 | `make cell` | butterfly curves (`doc/butterfly.png`), read SNM, its sensitivity to each device's threshold, and the gain of the second pull-down finger over a one-finger sizing |
 | `make mc CORNER=ss_1v62_85` | a 100-sample fixed-seed mismatch run of read SNM, write margin and sense offset, with mean, sigma and mean minus 4 and 5 sigma |
