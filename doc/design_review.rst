@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, against the specification, the plan, the locked rows and the tool notes alone. Each finding was worked as a concrete failing case, and the plan was changed as the fix column says. A second reading of the plan added S1 to S5, and a reading of the first circuit, netlist by netlist with short runs of single benches, added C1 to C8. Readings of the signed-off macro, of the sleep mode and of the third stage's plan added D1 to D5, E1 to E5, F1 to F7 and G1 to G11, each listed here once the work it concerns is built. The last column names the bench, row or test that covers each case, or the work that will.
+The plan was reviewed before design work, against the specification, the plan, the locked rows and the tool notes alone. Each finding was worked as a concrete failing case, and the plan was changed as the fix column says. A second reading of the plan added S1 to S5, and a reading of the first circuit, netlist by netlist with short runs of single benches, added C1 to C8. Readings of the signed-off macro, of the sleep mode and of the third stage's plan added D1 to D5, E1 to E5, F1 to F7 and G1 to G11, each listed here once the work it concerns is built, and a reading of the supply bench added H1. The last column names the bench, row or test that covers each case, or the work that will.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ The plan was reviewed before design work, against the specification, the plan, t
      - CI did not fit a two-core machine. The sign-off took about 260 CPU-minutes, and readwrite at tt spent most of its time points on a 0.2 ns maximum step while nothing moved.
      - serious
      - The sign-off's total CPU time is held under 200 CPU-minutes, measured as a sum over its runs, with no row, corner, sample, cycle or check dropped and every figure compared before and after.
-     - The datasheet's cost table. The CI run on the synthesised control netlist took 174.1 CPU-minutes, summed by .ci/run over every run. With the routed control netlist it took 259.0, and 201.3 once the macro benches' tolerances were loosened. With sleep, the leaner read and the shielded array it took 293.7 CPU-minutes and 56.1 minutes of wall time on 8 cores (CI run at 5414bd4): the hold bench added 27.7, the sleep benches 8.9, readwrite from sleep about 14 and the checkerboards about 40. The budget is missed by 93.7 CPU-minutes, so a 2-core machine would need about 147 minutes, and C3 stays open. The same benches took 371.4 CPU-minutes and 71.0 minutes of wall time in the CI run at 4303907 on another machine of the same kind (a checkerboard at tt_1v80_25 took 20.1 minutes against 15.5), where a 2-core machine would need about 212 minutes (the CPU sum over two, plus the longest run of 26.5 minutes): not met. No lever of the solver cut the iterations without widening the band (G4).
+     - The datasheet's cost table. The CI run on the synthesised control netlist took 174.1 CPU-minutes, summed by .ci/run over every run. With the routed control netlist it took 259.0, and 201.3 once the macro benches' tolerances were loosened. With sleep, the leaner read and the shielded array it took 293.7 CPU-minutes and 56.1 minutes of wall time on 8 cores (CI run at 5414bd4): the hold bench added 27.7, the sleep benches 8.9, readwrite from sleep about 14 and the checkerboards about 40. The budget is missed by 93.7 CPU-minutes, so a 2-core machine would need about 147 minutes, and C3 stays open. The same benches took 371.4 CPU-minutes and 71.0 minutes of wall time in the CI run at 4303907 on another machine of the same kind (a checkerboard at tt_1v80_25 took 20.1 minutes against 15.5), where a 2-core machine would need about 212 minutes (the CPU sum over two, plus the longest run of 26.5 minutes): not met. No lever of the solver cut the iterations without widening the band (G4). With the control logic's clock tree and hold cells gone, the CI run at 10973f5 took 261.0 CPU-minutes and 49.9 minutes of wall time, with the longest run 16.8 minutes, so a 2-core machine would need about 147 minutes: still not met.
    * - C4
      - The leakage figure left out a path. It was the array supply alone (13.48 nA at ff, 1.98 V and 85 C), while the precharged bitlines leak another 4.77 nA through 272 access devices into the stored zeros.
      - minor
@@ -217,3 +217,8 @@ The plan was reviewed before design work, against the specification, the plan, t
      - serious
      - Each lever was measured on one checkerboard's account at tt_1v80_25 first, and kept only where it did not widen the band. None was kept (design notes, "Newton iterations follow the step, not the tolerances"), and C3 stays open with the measured account and no claim of a 2-core fit.
      - The checkerboard's account at tt_1v80_25 in the datasheet (12,449 points, 2,823 rejected, 63,640 iterations), and the lever table in the design notes: trapezoidal integration saved 19% of the analysis but put CLK to Q 186 ps above the tight run against 41 ps. The wrapper and its coverage get their lines in the cost table when they are built.
+   * - H1
+     - Kit cells without junctions or wiring hid the control's charge. With them, toggling pairs drew 195.9 uA against 180.
+     - serious
+     - Cells extracted from their layouts, no clock tree or hold cells, a shorter WLEN chain.
+     - supply_current_toggle, tests/test_kit_cells.py.
