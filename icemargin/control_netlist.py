@@ -41,6 +41,17 @@ def kit_cell_library():
     return Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
+def join_continuations(lines):
+    """SPICE lines with every '+' continuation joined onto the line before it."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
 def read_cell_library(path):
     """Return {cell name: (port list, .subckt text)} from a SPICE cell library."""
     try:
@@ -48,14 +59,7 @@ def read_cell_library(path):
     except OSError as error:
         raise NetlistError(f"cannot read cell library {path}: {error}") from error
 
-    # join continuation lines
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-
+    joined = join_continuations(lines)
     cells = {}
     current = None
     for line in joined:

@@ -9,7 +9,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from icemargin.control_netlist import CELL_PREFIX, NetlistError, kit_cell_library, read_cell_library
+from icemargin.control_netlist import (CELL_PREFIX, NetlistError, join_continuations, kit_cell_library,
+                                      read_cell_library)
 
 # cells that the macro benches and the model's fit decks drive and load the macro with
 BENCH_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__inv_1")
@@ -127,13 +128,7 @@ def kit_devices(text):
 
 def conform(cell, extracted, kit_ports, kit_text):
     """The extracted subcircuit with the kit netlist's port order, checked device for device."""
-    lines = [line for line in extracted.splitlines() if line.strip() and not line.startswith("*")]
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
+    joined = join_continuations(line for line in extracted.splitlines() if line.strip() and not line.startswith("*"))
     header = [line for line in joined if line.lower().startswith(".subckt")]
     if len(header) != 1 or header[0].split()[1] != cell or joined[-1].lower() != ".ends":
         raise NetlistError(f"the extracted netlist of {cell} is not one .subckt {cell} with its .ends")
