@@ -11,13 +11,13 @@ The array, with its replica column and dummy row, is drawn and extracted (capaci
    * - Run
      - What it is
    * - the CI run
-     - ``.ci/run`` in a clean clone at commit 4303907 on 2026-12-26 with an empty HOME: ``signoff run`` on both configurations, whose sign-off took 371.4 CPU-minutes and 71.0 minutes of wall time on 8 cores. Its figures are those of the CI run at 5414bd4, which the circuits, decks and solver settings have not changed since, but for the standby current
-   * - the loaded CI run
-     - the same at commit a2fa358, with one more macro run beside the sign-off the whole time (checkerboard and then checkerboard_inverse at ff_1v98_m40): 375.4 CPU-minutes and 71.4 minutes, the same figures
+     - ``.ci/run`` in a clean clone at commit 10973f5 on 2026-12-27 with an empty HOME: ``signoff run`` on both configurations, six benches at once on an 8-core machine with 23 GB available. The sign-off took 261.0 CPU-minutes and 49.9 minutes of wall time
    * - the band runs
-     - ``make band`` at ss_1v62_85 and at ff_1v98_m40 on commit 2e1c8b3
+     - ``make band`` at ss_1v62_85 and at ff_1v98_m40 on commit d5c68f0, whose circuits are those of the CI run
+   * - the supply split run
+     - a copy of the supply bench's deck at tt_1v80_25 on the tree of commit f4b545c, whose circuits are those of the CI run, with each block and each control cell fed through its own 0 V source, run once outside CI
    * - the crossing runs
-     - ``signoff sim`` of one bench at one corner with ``--at``: the block benches with 100 samples on the decks and block netlists of the CI run at d2257c2, before the sleep mode and the leaner read, and readwrite on the tree of the CI run at 2bb1b95; the sleep benches and readwrite from sleep on the tree of this CI run
+     - ``signoff sim`` of one bench at one corner with ``--at``: the block benches with 100 samples on the decks and block netlists of the CI run at d2257c2, before the sleep mode and the leaner read, and readwrite on the tree of the CI run at 2bb1b95; the sleep benches and readwrite from sleep on the tree of the CI run at 5414bd4
    * - the read path's block bench
      - a deck of the read path alone (schematic array with estimated wires, decoder, eight columns and amplifiers) at ss_1v62_85 and tt_1v80_25, run while the read path was designed, before and after
    * - ``make cell``
@@ -82,7 +82,7 @@ The diagram shows a read of word 1 (0xAA) and the write of 0x55 to the same word
    :literal:
    :start-line: 2
 
-Note that the write holds its wordline longer than the read, because it waits for LAST. CLK reaches VDD/2 about 0.2 ns after the source's edge, through the input buffer, and Q0 falls to the stored 0 about 2.0 ns after that and holds through the write. In the read the wordline falls right after SAE rises, on TAP.
+Note that the write holds its wordline longer than the read, because it waits for LAST. CLK reaches VDD/2 about 0.4 ns after the source's edge, through the testbench's input buffer, and Q0 falls to the stored 0 about 2.2 ns after that and holds through the write. In the read the wordline falls on TAP, about 0.7 ns after SAE rises.
 
 .. figure:: readwrite.png
 
@@ -154,7 +154,7 @@ The passives column sets the kit's resistor and capacitor devices, of which the 
 Results by corner
 -----------------
 
-The macro rows, from the CI run on the extracted array. Every macro bench runs the trim search at its own corner first and uses the code it picks. Access time and the wordline-to-SAE time are the worst over both checkerboards.
+The macro rows, from the CI run on the extracted array. Every macro bench runs the trim search at its own corner first and uses the code it picks. Access time and the wordline-to-SAE time are the worst over both checkerboards. The rows that hold them at ss_1v62_85 take the checkerboard alone, 3.5977 ns and 0.5083 ns.
 
 .. list-table::
    :header-rows: 1
@@ -188,45 +188,45 @@ The macro rows, from the CI run on the extracted array. Every macro bench runs t
      - 0
      - 0
    * - Read access time, clock to data (ns)
-     - at most 5 at ss_1v62_85 (the project's 3.3 there)
-     - 2.01
-     - 3.21
-     - 1.44
-     - 2.48
-     - 2.54
+     - at most 5 at ss_1v62_85 (the project's 3.3 there, open)
+     - 2.16
+     - 3.60
+     - 1.48
+     - 2.72
+     - 2.80
    * - Solver band of the access time (ns), decks minus tight
      -
      - not run
-     - +0.130
-     - +0.032
+     - +0.075
+     - -0.032
      - not run
      - not run
    * - Bitline split at sense enable, trimmed code (mV)
      - at least 90
-     - 571
-     - 431
-     - 1026
-     - 784
-     - 436
+     - 566
+     - 423
+     - 1001
+     - 780
+     - 429
    * - Solver band of the split (mV), decks minus tight
      -
      - not run
-     - +6.1
-     - +21.3
+     - -3.0
+     - -28.7
      - not run
      - not run
    * - Selected wordline to SAE (ns)
      - at most 0.58 at ss_1v62_85 (the project's)
-     - 0.328
-     - 0.506
-     - 0.247
-     - 0.413
-     - 0.423
+     - 0.327
+     - 0.511
+     - 0.248
+     - 0.414
+     - 0.421
    * - Solver band of the wordline to SAE (ns), decks minus tight
      -
      - not run
-     - +0.017
-     - +0.004
+     - +0.007
+     - -0.002
      - not run
      - not run
    * - Trim code (stretch)
@@ -237,7 +237,7 @@ The macro rows, from the CI run on the extracted array. Every macro bench runs t
      - 0
      - 0
 
-Three rows hold at one corner only. From the CI run:
+Four rows hold at one corner only. From the CI run:
 
 .. list-table::
    :header-rows: 1
@@ -250,7 +250,12 @@ Three rows hold at one corner only. From the CI run:
    * - Average supply current, 50 MHz, alternating read and write
      - at most 180 uA (the project's 120 uA, open)
      - tt_1v80_25
-     - 168.1 uA
+     - 170.1 uA
+     - extracted array, routed control netlist
+   * - Average supply current, 50 MHz, alternating read and write, every bit and every Q toggling (the project's)
+     - at most 180 uA
+     - tt_1v80_25
+     - 172.8 uA
      - extracted array, routed control netlist
    * - Array standby current, with the bitlines' leakage (stretch)
      - at most 100 nA
@@ -260,10 +265,50 @@ Three rows hold at one corner only. From the CI run:
    * - Model access time against the transistors
      - within 10%
      - tt_1v80_25
-     - 1.92%
+     - 3.22%
      - model against the extracted array
 
-The supply current is taken over alternating writes and reads at 50 MHz, with the input drivers on their own supply. The standby current is the array supply (11.58 nA) and the bitline leakage through the access devices into the stored zeros (3.75 nA), fed by the precharge, averaged from 100 ns to 200 ns of a transient. The bench uses the sleep decks' junction floor (gmin = 1e-15, abstol = 1e-14), because ngspice's default gmin adds about 2 pA a junction at 1.98 V. With the default it printed 18.7 nA (13.9 and 4.8 nA).
+The supply bench (supply_current) runs at 50 MHz with the testbench's input drivers on their own supply, so the charge of CLK's pins and wire is not in its figures. It runs 8 toggling write-read pairs first and then 4 alternating pairs. The toggling pairs start from the checkerboard. Each write stores the inverse checkerboard word into one of words 0 to 7, so it flips every bit of its word, and each read takes a word of 16 to 31 that returns the complement of the word read before, so every Q toggles. The address changes on every edge. Each alternating pair writes 0x5A or 0xA5 to a word and reads it back. The bench prints ``idd_toggle_ua``, the average over the toggling pairs, and ``idd_ua``, the average over the alternating pairs.
+
+The current by block comes from the supply split run, in uA. The bench itself printed 172.63 uA and 170.30 uA on that tree, against 172.76 uA and 170.10 uA in the CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Toggling pairs
+     - Alternating pairs
+   * - Control logic
+     - 53.7
+     - 54.2
+   * - Precharge
+     - 49.0
+     - 47.9
+   * - Sense amplifiers
+     - 26.8
+     - 25.1
+   * - Decoder
+     - 21.9
+     - 22.1
+   * - Replica timing
+     - 13.8
+     - 13.9
+   * - SAE driver
+     - 5.5
+     - 5.5
+   * - Array
+     - 1.5
+     - 0.7
+   * - Column mux and write drivers
+     - 0.4
+     - 0.8
+   * - Sum
+     - 172.6
+     - 170.2
+
+Over the toggling pairs the control logic's 18 registers draw 31.3 uA, its sequencing gates with the analog loads that they drive 19.0 uA, and the two cells of the WLEN delay chain 3.6 uA.
+
+The standby current is the array supply (11.58 nA) and the bitline leakage through the access devices into the stored zeros (3.75 nA), fed by the precharge, averaged from 100 ns to 200 ns of a transient. The bench uses the sleep decks' junction floor (gmin = 1e-15, abstol = 1e-14), because ngspice's default gmin adds about 2 pA a junction at 1.98 V. With the default it printed 18.7 nA (13.9 and 4.8 nA).
 
 The trim search picks code 0 at every corner. The worst bit's split passes 90 mV within about 0.14 ns of the selected wordline's 50% point at sf_1v62_85, and the shortest replica path, RWL, eight replica bits pulling RBL to the detector's trip and then five gates (detector, tap-0 NAND, TAP gate, and the SAE driver's NAND and inverter), takes 0.41 ns there and still 0.25 ns at ff_1v98_m40, so no code can fire before the split is made. The trim stays as the guard for a replica that fires early.
 
@@ -274,7 +319,7 @@ The trim search picks code 0 at every corner. The worst bit's split passes 90 mV
 Solver error
 ------------
 
-Every macro figure comes from ngspice with the macro decks' transient settings: gear integration, device bypass, a truncation tolerance of 10, a 0.1 mV voltage floor, a 10 pA current floor and a 2 ns step cap (``icemargin/solver.py``). These settle each run in about a quarter of the time points of a tight run, at a cost in accuracy that ``make band`` measures. It runs the trim read at one corner with the decks' settings and again with reltol 1e-4, default truncation, no bypass and a 10 ps step cap, and prints each figure from both runs with the difference. The band is the decks' settings minus the tight run, from the band runs on the extracted array with the routed control netlist, code 0 at both:
+Every macro figure comes from ngspice with the macro decks' transient settings: gear integration, device bypass, a truncation tolerance of 10, a 0.1 mV voltage floor, a 10 pA current floor and a 2 ns step cap (``icemargin/solver.py``). These settle each run in about a sixth of the time points of a tight run, at a cost in accuracy that ``make band`` measures. It runs the trim read at one corner with the decks' settings and again with reltol 1e-4, default truncation, no bypass and a 10 ps step cap, and prints each figure from both runs with the difference. The band is the decks' settings minus the tight run, from the band runs on the extracted array with the routed control netlist, code 0 at both:
 
 .. list-table::
    :header-rows: 1
@@ -287,68 +332,68 @@ Every macro figure comes from ngspice with the macro decks' transient settings: 
      - ff_1v98_m40, tight
      - ff_1v98_m40, band
    * - CLK to the selected wordline (ns)
-     - 2.2919
-     - 2.1786
-     - +0.1134
-     - 1.0213
-     - 0.9947
-     - +0.0266
+     - 2.6765
+     - 2.6092
+     - +0.0673
+     - 1.0534
+     - 1.0826
+     - -0.0293
    * - Selected wordline to SAE (ns)
-     - 0.5091
-     - 0.4922
-     - +0.0169
-     - 0.2479
+     - 0.5029
+     - 0.4959
+     - +0.0070
      - 0.2437
-     - +0.0042
+     - 0.2454
+     - -0.0017
    * - CLK to SAE (ns)
-     - 2.8010
-     - 2.6707
-     - +0.1303
-     - 1.2692
-     - 1.2384
-     - +0.0307
+     - 3.1794
+     - 3.1051
+     - +0.0743
+     - 1.2971
+     - 1.3280
+     - -0.0309
    * - CLK to the last Q (ns)
-     - 3.1959
-     - 3.0657
-     - +0.1302
-     - 1.4495
-     - 1.4178
-     - +0.0317
+     - 3.5767
+     - 3.5014
+     - +0.0753
+     - 1.4760
+     - 1.5081
+     - -0.0321
    * - Split at SAE (mV)
-     - 431.44
-     - 425.35
-     - +6.09
-     - 1025.65
-     - 1004.39
-     - +21.26
+     - 423.10
+     - 426.09
+     - -2.99
+     - 1001.15
+     - 1029.84
+     - -28.68
    * - settle_to_wlen (ns)
-     - 0.6325
-     - 0.5783
-     - +0.0542
-     - 0.2240
-     - 0.2157
-     - +0.0083
+     - 0.8683
+     - 0.8288
+     - +0.0395
+     - 0.2492
+     - 0.2581
+     - -0.0089
    * - pch_off_to_wl (ns)
-     - 1.0689
-     - 1.0248
-     - +0.0441
-     - 0.4203
-     - 0.4173
-     - +0.0030
+     - 1.0731
+     - 1.0400
+     - +0.0331
+     - 0.3308
+     - 0.3470
+     - -0.0162
    * - wl_off_to_pch (ns)
-     - 0.4428
-     - 0.4671
-     - -0.0243
-     - 0.1868
-     - 0.1960
-     - -0.0092
+     - 0.8885
+     - 0.9034
+     - -0.0149
+     - 0.2756
+     - 0.2894
+     - -0.0138
 
-The decks' settings put every delay late, by 4.2% of the access time at ss_1v62_85 and 2.2% at ff_1v98_m40, so the access time and the wordline-to-SAE time are pessimistic. The split is 6 mV and 21 mV high. The precharge's return after the wordline (wl_off_to_pch) is 24 ps short at ss, on the safe side of its floor, while settle_to_wlen and pch_off_to_wl are 3 to 54 ps long, which the smallest of them in the CI run (0.183 and 0.354 ns at ff_1v98_m40) covers many times over their 50 ps floors. The tight run takes 4 to 5 times the time points, and about 3 times the CPU time of the trim read. The model's fit decks run with their own step caps of 10 to 50 ps, and were not compared with a tight run.
+The band does not have one sign. At ss_1v62_85 the decks' settings put every delay late, CLK to Q by 75 ps (2.1%), so the access time and the wordline-to-SAE time there are pessimistic. At ff_1v98_m40 they put every delay early, CLK to Q by 32 ps (2.1%), so the access time and the wordline-to-SAE time there are optimistic, by 32 ps and 2 ps. The split is low at both corners, by 3.0 mV at ss_1v62_85 and 28.7 mV at ff_1v98_m40, which is the safe side. The precharge's return after the wordline (wl_off_to_pch) is 15 ps short at ss_1v62_85 and 14 ps short at ff_1v98_m40, also on the safe side of its floor. The separations settle_to_wlen and pch_off_to_wl are 40 and 33 ps long at ss_1v62_85 and 9 and 16 ps short at ff_1v98_m40, and their smallest in the CI run (0.229 and 0.247 ns at ff_1v98_m40) cover their 50 ps floors many times over. The tight run takes 6 to 7 times the time points, and about 3 times the CPU time of the trim read. The model's fit decks run with their own step caps of 10 to 50 ps, and were not compared with a tight run.
 
 Read path
 ---------
 
-SAE is made beside the sense amplifiers from TAP and READ, and a read's TAP closes the wordline through one gate of the control logic. With eight replica bits on RWL in place of two and tap 0 on its own gate, the time from the selected wordline's 50% point to SAE's fell from 1.04 ns to 0.506 ns at ss_1v62_85, and the access time from 3.76 to 3.215 ns. Each macro bench prints the slowest wordline-to-SAE time over its reads, from the CI run:
+SAE is made beside the sense amplifiers from TAP and READ, and a read's TAP closes the wordline through one gate of the control logic. With eight replica bits on RWL in place of two and tap 0 on its own gate, the time from the selected wordline's 50% point to SAE's fell from 1.04 ns to about 0.51 ns at ss_1v62_85. Each macro bench prints the slowest wordline-to-SAE time over its reads, from the CI run:
 
 .. list-table::
    :header-rows: 1
@@ -360,27 +405,27 @@ SAE is made beside the sense amplifiers from TAP and READ, and a read's TAP clos
      - sf_1v62_85
      - fs_1v62_m40
    * - checkerboard (ns)
-     - 0.328
-     - 0.506
-     - 0.247
-     - 0.413
-     - 0.423
+     - 0.327
+     - 0.508
+     - 0.248
+     - 0.414
+     - 0.421
    * - checkerboard_inverse (ns)
-     - 0.326
-     - 0.506
-     - 0.247
-     - 0.412
-     - 0.422
-   * - readwrite (ns)
      - 0.327
      - 0.511
-     - 0.249
+     - 0.248
+     - 0.414
+     - 0.418
+   * - readwrite (ns)
+     - 0.332
+     - 0.511
+     - 0.248
      - 0.412
-     - 0.420
+     - 0.422
    * - solver band, decks minus tight (ns)
      - not run
-     - +0.017
-     - +0.004
+     - +0.007
+     - -0.002
      - not run
      - not run
 
@@ -420,7 +465,7 @@ The cut by stage, from a block bench of the read path (schematic array with esti
      - 0.685
      - 0.282
 
-The block bench ran with the macro decks' settings of its day, and was not compared with a tight run. Eight replica bits cut about 0.13 ns at ss_1v62_85, two gates on light nodes in place of a pass gate and two inverters cut about 0.23 ns from the tap, and the driver beside the amplifiers in place of the control's and2b_4 and its routed wire cut about 0.27 ns. The wordline still falls about 0.9 ns after TAP at ss_1v62_85, through the control's two gates and the decoder's four stages, so the bitlines still swing nearly fully and the supply current at tt_1v80_25 is 168.1 uA against the 120 uA aim (design notes, "Reads still swing the bitlines nearly fully").
+The block bench ran with the macro decks' settings of its day, and was not compared with a tight run. Eight replica bits cut about 0.13 ns at ss_1v62_85, two gates on light nodes in place of a pass gate and two inverters cut about 0.23 ns from the tap, and the driver beside the amplifiers in place of the control's and2b_4 and its routed wire cut about 0.27 ns. The wordline still falls through the control's two gates (and2b_1 and and3b_2) and the decoder's four stages, 0.76 ns after TAP at tt_1v80_25 in the model's fit (TAP to WLEN fall 0.428 ns, WLEN fall to wordline fall 0.336 ns). The bitlines therefore still swing nearly fully, and the supply current at tt_1v80_25 is 170.1 uA over the alternating pairs against the 120 uA aim (design notes, "Reads still swing the bitlines nearly fully").
 
 Sleep
 -----
@@ -459,11 +504,11 @@ The sleep figures below are from the CI run, on the extracted array with the rou
      - 262.7
      - 412.3
    * - VSSA charging current when the sleep window opens (nA, at most 0.5)
-     - 0.239
-     - 0.141
-     - 0.379
-     - 0.279
-     - 0.368
+     - 0.199
+     - 0.001
+     - 0.380
+     - 0.126
+     - 0.269
    * - Bit errors of the sleep and the first two reads after wake
      - 0
      - 0
@@ -471,11 +516,11 @@ The sleep figures below are from the CI run, on the extracted array with the rou
      - 0
      - 0
    * - Footer drop in the reads and writes (mV, at most 20)
-     - 10.58
-     - 8.39
-     - 10.15
+     - 10.53
+     - 8.36
+     - 10.11
      - 10.66
-     - 6.74
+     - 6.70
 
 VSSA is lowest at ss_1v62_85, where the footer's own switch, off but wide, leaks as much as the cells and holds VSSA at 46 mV. The array's supply current in sleep (cells and the bitline paths, from ``sleep_array``) is 3.48 nA at ff_1v98_m40 and 85 C, where VSSA sits at 363 mV and carries 1.98 pF, against 15.3 nA for the awake array there (leakage), both with the same junction floor (gmin = 1e-15).
 
@@ -496,13 +541,13 @@ The whole macro's current, awake and idle (EN low, clock stopped) and asleep, wi
      - 0.041
    * - Precharge
      - 5.627
-     - 0.342
+     - 0.343
      - 0.027
      - 0.002
    * - Decoder
      - 2.171
      - 2.171
-     - 0.040
+     - 0.041
      - 0.041
    * - Column mux and write drivers
      - 0.212
@@ -511,7 +556,7 @@ The whole macro's current, awake and idle (EN low, clock stopped) and asleep, wi
      - 0.007
    * - Sense amplifiers
      - 2.952
-     - 3.871
+     - 3.872
      - 0.081
      - 0.086
    * - Replica timing
@@ -525,22 +570,22 @@ The whole macro's current, awake and idle (EN low, clock stopped) and asleep, wi
      - 0.001
      - 0.001
    * - Control logic
-     - 10.084
-     - 10.130
-     - 0.520
-     - 0.640
+     - 6.585
+     - 6.898
+     - 0.732
+     - 0.944
    * - Whole macro
-     - 34.02
-     - 21.38
-     - 1.335
-     - 0.859
+     - 30.52
+     - 18.15
+     - 1.547
+     - 1.163
    * - Footer, VSSA to VSS
      - 14.683
      - 2.429
      - 0.622
      - 0.035
 
-Awake and idle the macro drew 4.52 uA at ff_1v98_m40 and 85 C before its idle-off PMOS became high-threshold devices, 2.48 uA of it in the decoder and 1.47 uA in the sense amplifiers. In sleep the control logic's 53 kit cells, which must keep the sleep register, are now the largest part, so the 10 nA aim is not reached.
+Awake and idle the macro drew 4.52 uA at ff_1v98_m40 and 85 C before its idle-off PMOS became high-threshold devices, 2.48 uA of it in the decoder and 1.47 uA in the sense amplifiers. In sleep the control logic's 34 kit cells, which must keep the sleep register, are the largest part (6.90 nA at ff_1v98_m40 and 85 C), and the whole macro's 18.15 nA misses the 10 nA aim.
 
 The hold SNM in sleep is taken on one column's slice, 18 cells and one footer slice, which sets the same VSSA as the array because the footer is built of identical slices. Each sample solves its own bias with the cell under test on VSSA, then holds the cell at that bias for its butterfly, wordline low, in 10 mV steps (design notes, "Hold bench cost"):
 
@@ -611,42 +656,42 @@ The smallest of each over readwrite, both checkerboards and supply_current in th
      - pch_off_to_wl
      - wl_off_to_pch
    * - tt_1v80_25
-     - 0.272
-     - 0.510
-     - 0.515
-     - 0.171
+     - 0.418
+     - 0.770
+     - 0.428
+     - 0.457
    * - ss_1v62_85
-     - 0.470
      - 0.840
-     - 0.795
-     - 0.277
+     - 1.368
+     - 0.971
+     - 0.848
    * - ff_1v98_m40
-     - 0.183
-     - 0.343
-     - 0.354
-     - 0.117
+     - 0.229
+     - 0.470
+     - 0.247
+     - 0.271
    * - sf_1v62_85
-     - 0.313
-     - 0.596
-     - 0.509
-     - 0.233
+     - 0.480
+     - 0.934
+     - 0.478
+     - 0.695
    * - fs_1v62_m40
-     - 0.442
-     - 0.711
-     - 0.718
-     - 0.233
+     - 0.608
+     - 1.074
+     - 0.701
+     - 0.552
    * - solver band at ss_1v62_85, decks minus tight
-     - +0.054
+     - +0.040
      - not run (the trim read has no write)
-     - +0.044
-     - -0.024
+     - +0.033
+     - -0.015
    * - solver band at ff_1v98_m40, decks minus tight
-     - +0.008
-     - not run
-     - +0.003
      - -0.009
+     - not run
+     - -0.016
+     - -0.014
 
-These are measured on the routed control netlist with its extracted wire loads. On the synthesised netlist, in the CI run at d2257c2, the smallest at ff_1v98_m40 were 0.122, 0.303, 0.345 and 0.119 ns.
+These are measured on the routed control netlist with its extracted wire loads and its kit cells as drawn. On the synthesised netlist, in the CI run at d2257c2, the smallest at ff_1v98_m40 were 0.122, 0.303, 0.345 and 0.119 ns.
 
 Cell margins and sense offset
 -----------------------------
@@ -675,7 +720,7 @@ The limits are 60 mV for read SNM at mean minus 4 sigma, 150 mV for write margin
      - 707.2
      - 42.2
      - 538.4
-     - 5.17
+     - 5.57
    * - ss_1v62_85
      - 339.0
      - 23.0
@@ -684,7 +729,7 @@ The limits are 60 mV for read SNM at mean minus 4 sigma, 150 mV for write margin
      - 538.4
      - 42.1
      - 369.8
-     - 5.10
+     - 5.51
    * - ff_1v98_m40
      - 354.9
      - 24.3
@@ -693,7 +738,7 @@ The limits are 60 mV for read SNM at mean minus 4 sigma, 150 mV for write margin
      - 876.2
      - 41.5
      - 710.1
-     - 5.20
+     - 5.70
    * - sf_1v62_85
      - 237.1
      - 23.7
@@ -702,7 +747,7 @@ The limits are 60 mV for read SNM at mean minus 4 sigma, 150 mV for write margin
      - 719.8
      - 42.1
      - 551.3
-     - 5.00
+     - 5.40
    * - fs_1v62_m40
      - 379.0
      - 22.3
@@ -711,7 +756,7 @@ The limits are 60 mV for read SNM at mean minus 4 sigma, 150 mV for write margin
      - 471.3
      - 41.7
      - 304.6
-     - 5.55
+     - 5.84
    * - sf, 1.62 V, -40 C (crossing)
      - 270.6
      - 21.5
@@ -772,10 +817,10 @@ The worst of each figure over the five corners and the four crossings:
      - fs_1v62_m40
    * - Sense offset sigma, untrimmed
      - at most 12 mV
-     - 5.58 mV
-     - ss, 1.62 V, -40 C (crossing)
+     - 5.84 mV
+     - fs_1v62_m40
 
-The sense offset bench caps its time step at 100 ps. In the run before that cap, its sigma was within 0.05 mV of these figures at every corner.
+The sense offset bench caps its time step at 100 ps. When the cap was added (commit d2257c2), it moved the sigma by less than 0.05 mV at every corner.
 
 .. figure:: butterfly_worst.png
 
@@ -805,7 +850,7 @@ The crossings are the combinations of process, supply and temperature that no lo
 
 The corner name sets the process and the passives, and ``--at`` moves the supply and the temperature. The block benches ran with 100 samples. The deck of sample n sets the ngspice seed to n at every corner and crossing, so each crossing draws the same 100 mismatch samples as the corners, and a rerun of cell_snm at sf_1v62_85 in the same way gave the CI run's mean and sigma to the printed digit. Their figures are in the table under Cell margins and sense offset.
 
-readwrite, the macro bench that runs the trim search, every access type and a reset in the middle of a read and of a write, ran at each crossing on the extracted array with the routed control netlist of the CI run:
+readwrite, the macro bench that runs the trim search, every access type and a reset in the middle of a read and of a write, ran at each crossing on the extracted array with the routed control netlist of the CI run at 2bb1b95:
 
 .. list-table::
    :header-rows: 1
@@ -853,11 +898,11 @@ readwrite, the macro bench that runs the trim search, every access type and a re
 
 The splits and separations of readwrite at the crossings carry the decks' solver settings, whose band was measured at ss_1v62_85 and ff_1v98_m40 only (Solver error) and not at the crossings.
 
-Every sample resolved and every row holds at the crossings. Two things differ from the corners. The write margin sigma at sf, -40 C is 54.9 mV against 41.5 to 42.2 mV at the corners, and its mean minus 4 sigma (478.5 mV) still lies far above the worst corner's. The sense offset sigma at ss, -40 C (5.58 mV) is the largest of all nine conditions, 0.03 mV above fs_1v62_m40. The smallest split of all, 1153.0 mV at fs, 85 C, is still more than twelve times the 90 mV limit.
+Every sample resolved and every row holds at the crossings. The write margin sigma at sf, -40 C is 54.9 mV against 41.5 to 42.2 mV at the corners, and its mean minus 4 sigma (478.5 mV) still lies far above the worst corner's. The smallest split of all, 1153.0 mV at fs, 85 C, is still more than twelve times the 90 mV limit.
 
-The block benches at the crossings above ran before the sense amplifier's idle-off PMOS became high-threshold devices. sense_offset ran again at three crossings on the present amplifier, 100 samples each on the tree of this CI run: 5.87 mV at sf, 1.62 V, -40 C, 5.26 mV at fs, 1.62 V, 85 C and 5.85 mV at ss, 1.62 V, -40 C, against 5.40 to 5.84 mV at the five corners in the CI run. The largest, at sf and -40 C, is the largest of all eight conditions.
+The block benches at the crossings above ran before the sense amplifier's idle-off PMOS became high-threshold devices. sense_offset ran again at three crossings on the present amplifier, 100 samples each on the tree of the CI run at 5414bd4: 5.87 mV at sf, 1.62 V, -40 C, 5.26 mV at fs, 1.62 V, 85 C and 5.85 mV at ss, 1.62 V, -40 C, against 5.40 to 5.84 mV at the five corners in the CI run. The largest, at sf and -40 C, is the largest of all eight conditions.
 
-The sleep benches ran once at the same crossings, outside CI, on the tree of the CI run (extracted array, one run each):
+The sleep benches ran once at the same crossings, outside CI, on the tree of the CI run at 5414bd4 (extracted array, one run each):
 
 .. list-table::
    :header-rows: 1
@@ -879,7 +924,7 @@ The sleep benches ran once at the same crossings, outside CI, on the tree of the
      - 458.9 mV
      - not run to its end: its ngspice was ended by the kernel's out-of-memory killer while other runs shared the machine
 
-Two things fail at the crossings. At fs and 85 C, where the PMOS are fast and hot, the cells' pull-ups leak 5.74 nA asleep, and VSSA's bias cannot cut a pull-up's leakage by much, so the array's sleep current passes the 5 nA that the project holds at ff_1v98_m40 and 85 C. It is listed here and not mended. readwrite, started asleep at the crossings, stopped at its own check that VSSA has settled (0.5 nA): the solve that sets its start leaves out the data lines and the amplifiers, and the start's first picoseconds disturb the floating bitlines through the control's gates and the amplifiers, which drift back at the crossing's leakage. Starting those gates and the amplifiers at their sleeping levels as well brought fs at 85 C from 0.762 to 0.607 nA in one trial run, which is not yet in the bench. At the five corners readwrite settles at 0.141 to 0.379 nA.
+Two things fail at the crossings. At fs and 85 C, where the PMOS are fast and hot, the cells' pull-ups leak 5.74 nA asleep, and VSSA's bias cannot cut a pull-up's leakage by much, so the array's sleep current passes the 5 nA that the project holds at ff_1v98_m40 and 85 C. It is listed here and not mended. readwrite, started asleep at the crossings, stopped at its own check that VSSA has settled (0.5 nA): the solve that sets its start leaves out the data lines and the amplifiers, and the start's first picoseconds disturb the floating bitlines through the control's gates and the amplifiers, which drift back at the crossing's leakage. Starting those gates and the amplifiers at their sleeping levels as well brought fs at 85 C from 0.762 to 0.607 nA in one trial run, which is not yet in the bench. At the five corners in the CI run readwrite settles at 0.001 to 0.380 nA.
 
 The macro has no resistor or capacitor of the kit. Those crossing runs were made before the macro benches scaled their wires with the corner's passives, so their wires are nominal, and the crossing of passives against transistors was not run.
 
@@ -951,7 +996,7 @@ The pull-down sources of every cell, replica bit and dummy cell reach a met1 VSS
 Real-number model
 -----------------
 
-The real-number model (``model/icemargin_model.sv``) describes the macro by its equations, in SystemVerilog that Icarus Verilog runs. ``icemargin_model`` has the macro's ports and holds the synthesised control logic on the kit's functional cell models and ``icemargin_core_model``, which stands for the decoder, the array with its replica column and dummy row, the precharge, the columns, the sense amplifiers and the replica timing. The kit's functional models have no delay, so the control's own delays are applied between the two. ``model/README.md`` gives the equations.
+The real-number model (``model/icemargin_model.sv``) describes the macro by its equations, in SystemVerilog that Icarus Verilog runs. ``icemargin_model`` has the macro's ports and holds the synthesised control logic on the kit's functional cell models and ``icemargin_core_model``, which stands for the decoder, the array with its replica column and dummy row, the precharge, the columns, the sense amplifiers and the replica timing. The kit's functional models have no delay, so the control's own delays are applied between the two. The model's notes ("icemargin real-number model", Equations) give the equations.
 
 Every parameter is fitted from block simulations at the bench's own corner, and none is typed in. The model bench (``make model``) runs four short ngspice decks through the kit's models and the netlists that the sign-off supplies, writes the parameters, picks the trim code as every macro bench does, reads all 32 words of the checkerboard on the model and then on the transistors with the extracted array, and compares the access time of every bit that changes, from CLK at 50% to Q at 50%. It prints the worst absolute difference. The committed ``model/icemargin_model_params.svh`` is the fit at tt_1v80_25.
 
@@ -963,16 +1008,16 @@ Every parameter is fitted from block simulations at the bench's own corner, and 
      - Parameters at tt_1v80_25
    * - model_control
      - the routed control netlist and the SAE driver, with the periphery as its load and RBL driven
-     - CLK to WLEN 1.097 ns, CLK to PCH_N 0.660 ns, CLK to RA and SEL 0.615 ns, CLK to WD 0.490 ns, TAP to SAE 0.097 ns through the SAE driver, TAP to WLEN fall 0.272 ns
+     - CLK to WLEN 1.273 ns, CLK to PCH_N 0.819 ns, CLK to RA and SEL 0.623 ns, CLK to WD 0.477 ns, TAP to SAE 0.097 ns through the SAE driver, TAP to WLEN fall 0.428 ns
    * - model_core
      - decoder, extracted array, precharge, columns, replica and amplifiers, driven as the control drives them
-     - WLEN to wordline 0.316 ns (column 0) and 0.317 ns (column 15), WLEN to RWL 0.344 ns, bitline and data-line capacitance 75.0 fF, 8 replica cells into 69.9 fF, detector at 0.491 V plus 0.031 ns, taps 0.086, 0.177, 0.274, 0.372, 0.469, 0.567, 0.665, 0.762 ns for codes 0 to 7, write time 0.147 ns
+     - WLEN to wordline 0.316 ns (column 0) and 0.318 ns (column 15), WLEN to RWL 0.345 ns, bitline and data-line capacitance 74.7 fF, 8 replica cells into 76.3 fF, detector at 0.489 V plus 0.024 ns, taps 0.086, 0.177, 0.275, 0.372, 0.471, 0.569, 0.668, 0.766 ns for codes 0 to 7, write time 0.146 ns
    * - model_cell
      - one cell cut from the extracted array, both bitlines held at VDD
      - read current 140.2 uA
    * - model_sense
      - 16 amplifiers, one a split and data value
-     - SAE to Q 0.258 ns (falling) and 0.247 ns (rising) at a 1.71 V split, regeneration time constant 40.2 ps
+     - SAE to Q 0.260 ns (falling) and 0.249 ns (rising) at a 1.71 V split, regeneration time constant 40.3 ps
 
 In the CI run, at tt_1v80_25 with code 0:
 
@@ -984,23 +1029,23 @@ In the CI run, at tt_1v80_25 with code 0:
      - Result
    * - Worst access time, model
      -
-     - 2.041 ns
+     - 2.220 ns
    * - Worst access time, extracted array with the routed control netlist
      -
-     - 2.007 ns
+     - 2.155 ns
    * - Worst error over the 128 bits that change
      - at most 10%
-     - 1.92%
+     - 3.22%
    * - Bench CPU (fit, trim search, model and transistor reads)
      -
-     - 12.8 CPU-minutes
+     - 8.6 CPU-minutes
 
-The transistor reads carry the decks' solver settings, which put CLK to Q 4.2% late at ss_1v62_85 and 2.2% at ff_1v98_m40 against a tight run (Solver error), and their band at tt_1v80_25 was not run. The fit decks run with step caps of 10 to 50 ps and were not compared with a tight run. The tap delays for codes 1 to 7 are about 0.05 ns short at ss_1v62_85, because the fit takes every tap through the code-0 gates (model/README.md). The planted sense-latch fault (latch pair at minimum size) moved the fitted regeneration time constant from 37.9 to 47.4 ps in a run of the fit decks alone at tt_1v80_25 on the first stage's amplifier, and it was not run again on this one.
+The transistor reads carry the decks' solver settings, which put CLK to Q 2.1% late at ss_1v62_85 and 2.1% early at ff_1v98_m40 against a tight run (Solver error), and their band at tt_1v80_25 was not run. The fit decks run with step caps of 10 to 50 ps and were not compared with a tight run. The tap delays for codes 1 to 7 are about 0.05 ns short at ss_1v62_85, because the fit takes every tap through the code-0 gates ("icemargin real-number model", Caveats). The planted sense-latch fault (latch pair at minimum size) moved the fitted regeneration time constant from 37.9 to 47.4 ps in a run of the fit decks alone at tt_1v80_25 on the first stage's amplifier, and it was not run again on this one.
 
 Control logic
 -------------
 
-The control logic (``rtl/icemargin_control.sv``) is synthesised onto sky130_fd_sc_hd with Yosys and placed and routed by the kit's stock OpenROAD flow (``make control``, ``flow/``), which places exactly the synthesised netlist. The cells that set the access sequence (the WLEN delay chain, the sequencing gates and the select register with its drivers) are kept as synthesised, the ports get no buffers, and the clock gets no tree, so CLK drives the clock pins of all 18 registers as one net. Hold repair adds no cells, because the inputs, which may change 0.5 ns after the edge, still arrive after the clock has reached every register. The sleep and access registers clear on RST_N and take SLEEP and EN only once the synchroniser has released, the access register's input is EN and not SLEEP and not the sleep register, PCH_N is the OR of the access register, RWL and the sleep register, SLEEP_N is the sleep register through an inv_4, READ is the inverse of the registered WE, and WLEN is the AND of the access register and its delayed copy, gated off by a read's TAP through an and2b_1. The routed netlist, with each net's extracted capacitance, is what every macro bench simulates. Its kit cells are extracted by Magic from the kit's drawn layouts (``icemargin/kit_cells.py``), so every transistor carries its junction areas and perimeters and every cell its own wiring capacitance, and each extracted cell is checked transistor for transistor against the kit's cell netlist, which carries neither. The benches' input buffers and output loads are the same extracted cells. The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with every cell and wire derated by 5%. TAP, LAST and RWL are self-timed returns and the outputs drive analog blocks, so their timing is the access sequence above, measured on transistors.
+The control logic (``rtl/icemargin_control.sv``) is synthesised onto sky130_fd_sc_hd with Yosys and placed and routed by the kit's stock OpenROAD flow (``make control``, ``flow/``), which places exactly the synthesised netlist. The cells that set the access sequence (the WLEN delay chain, the sequencing gates and the select register with its drivers) are kept as synthesised, the ports get no buffers, and the clock gets no tree, so CLK drives the clock pins of all 18 registers as one net. Hold repair adds no cells, because the inputs, which may change 0.5 ns after the edge, still arrive after the clock has reached every register. The sleep and access registers clear on RST_N and take SLEEP and EN only once the synchroniser has released, the access register's input is EN and not SLEEP and not the sleep register, PCH_N is the OR of the access register, RWL and the sleep register (an or3_2), SLEEP_N is the sleep register through an inv_4, READ is the inverse of the registered WE, and WLEN is the AND of the access register and its copy delayed by two kit delay cells (dlygate4sd1_1 and dlymetal6s4s_1), gated off by a read's TAP (an and3b_2, with the read's TAP from an and2b_1). WREN is the AND of WLEN and the registered WE (an and2_4), and SEL and SEL_N come from one dfxbp_1 through an inv_4 each. The routed netlist, with each net's extracted capacitance, is what every macro bench simulates. Its kit cells are extracted by Magic from the kit's drawn layouts (``icemargin/kit_cells.py``), so every transistor carries its junction areas and perimeters and every cell its own wiring capacitance, and each extracted cell is checked transistor for transistor against the kit's cell netlist, which carries neither. The benches' input buffers and output loads are the same extracted cells. The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with every cell and wire derated by 5%. TAP, LAST and RWL are self-timed returns and the outputs drive analog blocks, so their timing is the access sequence above, measured on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -1010,16 +1055,16 @@ The control logic (``rtl/icemargin_control.sv``) is synthesised onto sky130_fd_s
      - Result
    * - Worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 9.681 ns
+     - 9.687 ns
    * - Worst hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.121 ns
+     - 0.1187 ns
    * - Detailed-route violations
      - 0
      - 0
    * - Cells
      -
-     - 35
+     - 34
 
 The logic bench (logic_bench) is a self-checking Icarus testbench of the synthesised netlist, on the kit's functional cell models, around the real-number model with its committed parameters. It writes and reads every word, offers WE with EN low, writes and reads neighbouring words back to back, asserts RST_N in the middle of a read and of a write and then checks every other word, releases RST_N 1 ps after, 1 ps before and exactly at a rising edge of CLK and checks that the first two edges after release are ignored and the third performs its access, enters sleep right after a write and a read with accesses offered while asleep, stops the clock for 2 us in sleep and wakes with a write offered on the waking edge, wakes with an access on the very next edge, asserts RST_N in sleep with the clock running and with it stopped and checks every word after, and runs 400 random cycles from a fixed seed against a reference memory. While asleep it checks that SLEEP_N is low, PCH_N high and WLEN low. Q is checked 5 ns after every edge and again just before the next, and every cycle counts its WLEN pulses.
 
@@ -1044,7 +1089,7 @@ The reset test (logic_reset) starts the same netlist from power-up with every re
 Simulation cost
 ---------------
 
-Each macro bench runs its trim search and then its main run, one ngspice process at a time, on one thread, so its wall time is close to its CPU time. Each bench prints its own ``cpu_s`` and ``wall_s`` after its figures. The table gives the minutes of each bench in the CI run, where ``.ci/run`` ran six benches at once on an 8-core machine with 22 GB free, and after the slash in the loaded CI run, which had one more macro run (checkerboard and then checkerboard_inverse at ff_1v98_m40) beside the same six. The sleep benches ran at ff_1v98_m40 and 85 C and at tt_1v80_25.
+Each macro bench runs its trim search and then its main run, one ngspice process at a time, on one thread, so its wall time is close to its CPU time. Each bench prints its own ``cpu_s`` and ``wall_s`` after its figures. The table gives the minutes of each bench in the CI run, where ``.ci/run`` ran six benches at once on an 8-core machine with 23 GB available. The sleep benches ran at ff_1v98_m40 and 85 C and at tt_1v80_25. No run with a further macro run beside the sign-off was made on this tree.
 
 .. list-table::
    :header-rows: 1
@@ -1056,37 +1101,37 @@ Each macro bench runs its trim search and then its main run, one ngspice process
      - sf_1v62_85
      - fs_1v62_m40
    * - trim
-     - 0.9 / 0.8
-     - 0.9 / 0.8
-     - 1.2 / 0.9
-     - 0.9 / 0.8
-     - 1.0 / 0.9
+     - 0.6
+     - 0.5
+     - 0.6
+     - 0.5
+     - 0.6
    * - readwrite, from sleep
-     - 9.8 / 10.0
-     - 8.8 / 9.7
-     - 11.9 / 12.5
-     - 10.2 / 9.5
-     - 11.1 / 10.5
+     - 7.2
+     - 6.7
+     - 7.8
+     - 6.3
+     - 6.8
    * - checkerboard
-     - 20.1 / 21.2
-     - 19.3 / 19.9
-     - 25.5 / 26.7
-     - 19.4 / 19.3
-     - 21.4 / 21.5
+     - 13.5
+     - 12.8
+     - 16.1
+     - 12.8
+     - 13.8
    * - checkerboard_inverse
-     - 19.4 / 20.9
-     - 18.6 / 20.1
-     - 26.5 / 26.5
-     - 18.6 / 19.4
-     - 20.7 / 22.4
-   * - supply_current
-     - 4.0 / 4.3
+     - 13.6
+     - 14.4
+     - 16.8
+     - 13.7
+     - 14.7
+   * - supply_current, toggling and alternating pairs
+     - 6.0
      -
      -
      -
      -
    * - model (CPU)
-     - 12.8 / 12.5
+     - 8.6
      -
      -
      -
@@ -1094,25 +1139,25 @@ Each macro bench runs its trim search and then its main run, one ngspice process
    * - sleep_array
      -
      -
-     - 0.9 / 1.0 (85 C)
+     - 0.8 (85 C)
      -
      -
    * - sleep_idle
-     - 2.0 / 1.5
+     - 2.3
      -
-     - 3.2 / 4.5 (85 C)
+     - 2.8 (85 C)
      -
      -
    * - sleep_macro
-     - 2.7 / 2.2
+     - 2.7
      -
-     - 4.5 / 3.3 (85 C)
+     - 3.4 (85 C)
      -
      -
 
-The extra run took 26.1 minutes for checkerboard and 26.9 for checkerboard_inverse at ff_1v98_m40. Every time-out in the configuration is at least twice the longest run of its bench, 60 minutes for the checkerboards, 40 for readwrite and the model, and the value sits beside each ``minutes`` key. A block bench sample takes 0.5 s (cell_write) to 3.3 s (sleep_hold_snm) alone, and at most 7 s in the CI run, against their 5-minute time-outs.
+Every time-out in the configuration is at least twice the longest run of its bench in the CI run: 60 minutes for the checkerboards, 40 for readwrite and the model, and 25 for supply_current and for the trim search, which may try all eight codes. The longest run sits beside each ``minutes`` key. A block bench sample takes 0.5 s (cell_write) to 3.3 s (sleep_hold_snm) alone, and at most 7 s in the CI run, against their 5-minute time-outs.
 
-ngspice's account of the main run of one checkerboard and one readwrite at tt_1v80_25, from each bench's log (``rusage all``), in the CI run and after the slash in the loaded CI run. Times are in seconds, setup is the elapsed time before the first step, and the iterations include those of the rejected points:
+ngspice's account of the main run of one checkerboard and one readwrite at tt_1v80_25, from each bench's log (``rusage all``) in the CI run. Times are in seconds, setup is the elapsed time before the first step, and the iterations include those of the rejected points:
 
 .. list-table::
    :header-rows: 1
@@ -1128,31 +1173,31 @@ ngspice's account of the main run of one checkerboard and one readwrite at tt_1v
      - Solve
      - Analysis
    * - checkerboard
-     - 12,449
-     - 2,823
-     - 63,640
-     - 6.61
-     - 13.8 / 18.5
-     - 745.9 / 774.7
-     - 229.6 / 258.0
-     - 32.3 / 34.0
-     - 1,140.7 / 1,199.3
+     - 11,399
+     - 2,887
+     - 56,559
+     - 6.64
+     - 11.8
+     - 488.6
+     - 152.7
+     - 22.1
+     - 758.6
    * - readwrite, with its 1 us of sleep
-     - 5,727
-     - 1,160
-     - 26,765
-     - 5.86
-     - 18.1 / 22.0
-     - 300.3 / 326.8
-     - 99.3 / 96.8
-     - 14.2 / 13.9
-     - 472.7 / 497.4
+     - 5,230
+     - 1,106
+     - 23,652
+     - 5.74
+     - 15.0
+     - 220.1
+     - 69.9
+     - 9.6
+     - 345.5
 
-The counts are the same in both runs, so the loaded machine cost about 5% more time at the same work. Device load is about two thirds of the analysis and factoring a fifth. About 120 of the 150 accepted points a checkerboard cycle fall in the 6.5 ns after the rising edge, where the access runs.
+Device load is about two thirds of the analysis and factoring a fifth. About 120 of the 150 accepted points a checkerboard cycle fall in the 6.5 ns after the rising edge, where the access runs.
 
-``.ci/run`` reads the shell's own account of its children's CPU time before and after the sign-off. The whole sign-off (both configurations, with the block benches at 100 samples, the model bench, the logic benches and flow, the four planted faults, DRC, LVS and extraction) took 371.4 CPU-minutes and 71.0 minutes of wall time in the CI run, and the whole of ``.ci/run`` 72.6 minutes. The loaded CI run took 375.4 CPU-minutes and 71.4 minutes. The same benches took 293.7 CPU-minutes in the CI run at 5414bd4, on another machine of the same kind, where a checkerboard at tt_1v80_25 took 15.5 minutes against 20.1 here, so the machine alone moves the total by a quarter. The budget of 200 CPU-minutes is not met. On a 2-core machine the sign-off would need about 212 minutes (371.4 CPU-minutes over two cores, plus the longest run of 26.5 minutes), against CI's 120.
+``.ci/run`` reads the shell's own account of its children's CPU time before and after the sign-off. The whole sign-off (both configurations, with the block benches at 100 samples, the model bench, the logic benches and flow, the four planted faults, DRC, LVS and extraction) took 261.0 CPU-minutes and 49.9 minutes of wall time in the CI run, and the whole of ``.ci/run`` 51.0 minutes. The budget of 200 CPU-minutes is still not met. On a 2-core machine the sign-off would need about 147 minutes (261.0 CPU-minutes over two cores, plus the longest run of 16.8 minutes), against CI's 120.
 
-No lever of the solver cut the checkerboard's iterations without widening the band (design notes, "Newton iterations follow the step, not the tolerances"). The tight run settles in about 3.5 iterations a point, but on four to five times the points. Fewer runs at once do not finish sooner either: a macro run's analysis took about 3% longer with five others beside it than with one.
+No lever of the solver cut the checkerboard's iterations without widening the band (design notes, "Newton iterations follow the step, not the tolerances"). The tight run settles in fewer iterations a point (3.4 in the trim read at tt_1v80_25, in the runs that the design notes record), but on six to seven times the points in the band runs. Fewer runs at once do not finish sooner either: a macro run's analysis took about 3% longer with five others beside it than with one.
 
 Every macro run holds 3.1 GB, and the cause is the kit's model, not the saved waveforms. Each nfet_01v8 and pfet_01v8 is a subcircuit whose model cards take parameters from the instance (the drain and source resistances from its width, and its mismatch term), so ngspice builds the cards again for every instance. With W, L and nf as plain numbers on every instance line, ngspice keeps only the used size bin, and an instance costs about 0.8 MB (300 nfet_01v8 in 252 MB, and in 319 MB with W written as an expression). With about 3,700 devices a macro run reaches 3 GB before its first time step, so the sign-off runs no more benches at once than the free memory holds at 3.5 GB each.
 

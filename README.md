@@ -31,45 +31,46 @@ icemargin is a 256-bit single-port synchronous 6T SRAM macro on SKY130 (sky130A)
 
 ## Results
 
-The array is drawn and extracted (capacitance only), and every macro figure below is from the extracted array with the routed control netlist and its extracted wire loads, and the rest of the periphery (footer and SAE driver included) as schematics with estimated wire loads, scaled with the corner's passives. The cell margins, the hold SNM and the sense offset are from the schematic. Every figure comes from the CI script (`.ci/run`, which runs `signoff run` on each configuration in signoff/) in a clean clone of commit 4303907 on 2026-12-26, with an empty HOME. That run took 72.6 minutes of wall time on 8 cores, and its sign-off 371.4 CPU-minutes summed over every run. The solver band beside a figure is the macro decks' solver settings minus a tight run of the trim read at ss_1v62_85 (`make band`, datasheet, Solver error), so every delay is pessimistic by it. The macro configuration ends in SIGNOFF OPEN with its one open row in signoff/pending, every fault caught, and the array configuration in SIGNOFF PASS.
+The array is drawn and extracted (capacitance only), and every macro figure below is from the extracted array with the routed control netlist, its extracted wire loads and its kit cells as drawn, and the rest of the periphery (footer and SAE driver included) as schematics with estimated wire loads, scaled with the corner's passives. The cell margins, the hold SNM and the sense offset are from the schematic. Every figure comes from the CI run, which ran the CI script (`.ci/run`, which runs `signoff run` on each configuration in signoff/) in a clean clone of commit 10973f5 on 2026-12-27, with an empty HOME. It ran six benches at once on an 8-core machine and took 51.0 minutes of wall time, and its sign-off 261.0 CPU-minutes summed over every run. The solver band beside a figure is the macro decks' solver settings minus a tight run of the trim read at ss_1v62_85 (`make band`, datasheet, Solver error). There the decks' settings put every delay late and the split low, so these figures are pessimistic by their band. At ff_1v98_m40 the same settings put every delay early. The macro configuration ends in SIGNOFF OPEN with its two open rows, the leaner read's access time and supply current, in signoff/pending, every fault caught, and the array configuration in SIGNOFF PASS.
 
 | Figure | Limit | Result | Corner | Source |
 |---|---|---|---|---|
 | Read SNM, mean minus 4 sigma | at least 60 mV, worst corner | 142.2 mV | sf_1v62_85 (worst) | schematic, 100 samples |
 | Write margin (bitline trip), mean minus 4 sigma | at least 150 mV, worst corner | 304.6 mV | fs_1v62_m40 (worst) | schematic, 100 samples |
 | Sense amplifier offset sigma, untrimmed | at most 12 mV | 5.84 mV | fs_1v62_m40 (worst) | schematic, 100 samples |
-| Bitline split at sense enable, trimmed code | at least 90 mV, every corner | 431.4 mV at code 0 (solver band +6.1 mV) | ss_1v62_85 (worst) | extracted array |
+| Bitline split at sense enable, trimmed code | at least 90 mV, every corner | 423.1 mV at code 0 (solver band -3.0 mV) | ss_1v62_85 (worst) | extracted array |
 | Checkerboard and inverse, 32 words at 50 MHz | zero bit errors, every corner | 0 | every corner | extracted array |
 | Write and read sequence (readwrite) | zero bit errors, every corner | 0 | every corner | extracted array |
-| Read access time, clock to data | at most 5 ns at ss_1v62_85 | 3.215 ns (solver band +0.130 ns) | ss_1v62_85 | extracted array |
-| Average supply current, 50 MHz, alternating read and write | at most 180 uA at typical | 168.1 uA | tt_1v80_25 | extracted array |
+| Read access time, clock to data | at most 5 ns at ss_1v62_85 | 3.598 ns (solver band +0.075 ns) | ss_1v62_85 | extracted array |
+| Average supply current, 50 MHz, alternating read and write | at most 180 uA at typical | 170.1 uA | tt_1v80_25 | extracted array |
 | Array standby current, awake, with the bitlines' leakage (stretch) | at most 100 nA | 15.3 nA (18.7 nA with the default junction floor) | ff_1v98_m40 at 85 C | extracted array |
 | Read SNM, mean minus 5 sigma (stretch) | at least 60 mV | 118.4 mV | sf_1v62_85 (worst) | schematic, 100 samples |
-| Model access time against the transistors | within 10% at typical | 1.92% (2.041 ns against 2.007 ns) | tt_1v80_25 | model against the extracted array |
+| Model access time against the transistors | within 10% at typical | 3.22% (2.220 ns against 2.155 ns) | tt_1v80_25 | model against the extracted array |
 | Logic bench around the model, failures | 0 | 0 | | gate-level netlist in Icarus |
 | Reset test, unknown outputs | 0 | 0 | | gate-level netlist in Icarus |
-| Control logic setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 8.636 ns and 0.107 ns | ss 100 C 1.60 V, ff -40 C 1.95 V Liberty | routed, stock OpenROAD flow |
+| Control logic setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 9.687 ns and 0.1187 ns | ss 100 C 1.60 V, ff -40 C 1.95 V Liberty | routed, stock OpenROAD flow |
 | Control logic detailed-route violations | 0 | 0 | | routed, stock OpenROAD flow |
 
-The project's own rows for sleep and the leaner read gate like the specification's once met. One is open, and is listed in signoff/pending.
+The project's own rows for sleep, the leaner read and the toggling supply current gate like the specification's once met. Two are open, and are listed in signoff/pending.
 
 | Figure | Limit | Result | Corner | Source |
 |---|---|---|---|---|
 | Bit errors after 1 us of sleep with the clock stopped, every cell and the first two reads after wake | 0 | 0 | every corner | extracted array |
 | Array supply current in sleep, cells and bitline paths | at most 5 nA (aim 3 nA) | 3.48 nA | ff_1v98_m40 at 85 C | extracted array |
-| Whole macro supply current, awake and idle (EN low, clock stopped) | at most 300 nA | 34.0 nA (4.52 uA before the high-threshold periphery) | ff_1v98_m40 at 85 C | extracted array, routed control |
-| Whole macro supply current in sleep | at most 30 nA (aim 10 nA) | 21.4 nA, 10.1 of it in the control logic | ff_1v98_m40 at 85 C | extracted array, routed control |
+| Whole macro supply current, awake and idle (EN low, clock stopped) | at most 300 nA | 30.5 nA (4.52 uA before the high-threshold periphery) | ff_1v98_m40 at 85 C | extracted array, routed control |
+| Whole macro supply current in sleep | at most 30 nA (aim 10 nA) | 18.1 nA, 6.9 of it in the control logic | ff_1v98_m40 at 85 C | extracted array, routed control |
 | Hold SNM in sleep at the footer's own bias, mean minus 4 sigma | at least 100 mV | 253.5 mV | fs_1v62_m40 (worst) | schematic, 100 samples |
 | Footer drop during the reads and writes of readwrite | at most 20 mV | 10.66 mV | sf_1v62_85 (worst) | extracted array |
-| Selected wordline to SAE, 50% to 50% | at most 0.58 ns | 0.506 ns (1.04 ns before; solver band +0.017 ns) | ss_1v62_85 | extracted array |
-| Read access time, leaner read | at most 3.3 ns | 3.215 ns (3.76 ns before; solver band +0.130 ns) | ss_1v62_85 | extracted array |
-| Average supply current, leaner read | at most 120 uA | 168.1 uA, open (138.6 uA before) | tt_1v80_25 | extracted array |
+| Selected wordline to SAE, 50% to 50% | at most 0.58 ns | 0.508 ns (1.04 ns before; solver band +0.007 ns) | ss_1v62_85 | extracted array |
+| Read access time, leaner read | at most 3.3 ns | 3.598 ns, open (solver band +0.075 ns) | ss_1v62_85 | extracted array |
+| Average supply current, 50 MHz, every bit and every Q toggling (8 write-read pairs from the checkerboard, each write storing the inverse checkerboard word into one of words 0 to 7 and each read taking a word of 16 to 31 that returns the complement of the read before, with a new address on every edge) | at most 180 uA | 172.8 uA | tt_1v80_25 | extracted array |
+| Average supply current, leaner read | at most 120 uA | 170.1 uA, open | tt_1v80_25 | extracted array |
 | Bitline coupling to another column's bitline or RBL | at most 10% of its wire capacitance | 4.98% (46% before) | | extracted array |
 | Array area | at most 5,000 um2 (the plan's budget) | 3,241.8 um2 | | drawn layout |
 
-VSSA sits at 363 mV in sleep at ff_1v98_m40 and 85 C, and between 46 mV (ss_1v62_85) and 546 mV (ff_1v98_m40) at the corners' own temperatures. The supply current grew with the wider high-threshold periphery and the shielded array, and the leaner read has not yet cut the bitlines' swing (design notes, "Reads still swing the bitlines nearly fully"). The sign-off's 371.4 CPU-minutes are over the 200 budget of a 2-core CI machine, on which it would need about 212 minutes (datasheet, Simulation cost). The same benches took 293.7 CPU-minutes on the machine of the CI run at 5414bd4, and none of the solver's levers cut them without widening the band (design notes, "Newton iterations follow the step, not the tolerances").
+VSSA sits at 363 mV in sleep at ff_1v98_m40 and 85 C, and between 46 mV (ss_1v62_85) and 546 mV (ff_1v98_m40) at the corners' own temperatures. The leaner read has not yet cut the bitlines' swing, so the supply current stays over its 120 uA aim (design notes, "Reads still swing the bitlines nearly fully"). The control logic's kit cells, slower with their own junctions and wiring, hold the read access time at ss_1v62_85 over its 3.3 ns aim (design notes, "Control cells with their drawn junctions and wiring"). The sign-off's 261.0 CPU-minutes are still over the 200 budget of a 2-core CI machine, on which it would need about 147 minutes (datasheet, Simulation cost), and none of the solver's levers cut them without widening the band (design notes, "Newton iterations follow the step, not the tolerances").
 
-signoff labels the macro rows "met on the schematic", because the periphery apart from the array and the control logic is schematic. The datasheet (doc/datasheet.rst) has every corner, the sleep currents by block, the range crossings, the model's fitted parameters and the cost of each bench.
+signoff labels the macro rows "met on the schematic", because the periphery apart from the array and the control logic is schematic. The datasheet has every corner, the supply current and the sleep currents by block, the range crossings, the model's fitted parameters and the cost of each bench.
 
 ## The bit cell
 
@@ -100,7 +101,7 @@ make signoff    # the main job: signoff run on every configuration in signoff/
 make test       # the product tests
 ```
 
-`.ci/run` runs `make test` and then `signoff run` on every configuration, and prints the sign-off's CPU time summed over its runs. A macro bench holds about 3.1 GB, because every nfet_01v8 and pfet_01v8 instance carries its own copy of the kit's model subcircuit (about 0.8 MB an instance, with only the used size bin kept), so the sign-off runs as many benches at once as there are cores, and no more than the free memory holds at 3.5 GB each. Every bench's time-out is at least twice its longest run with one more macro run beside the sign-off, so a busy machine slows the sign-off but does not fail it. Two or more extra macro runs can exhaust the memory, and the kernel then ends a bench. Each macro bench log prints ngspice's account of every run (time points, rejected points, Newton iterations, setup, load, factor and solve time) and the bench's own CPU and wall time.
+`.ci/run` runs `make test` and then `signoff run` on every configuration, and prints the sign-off's CPU time summed over its runs. A macro bench holds about 3.1 GB, because every nfet_01v8 and pfet_01v8 instance carries its own copy of the kit's model subcircuit (about 0.8 MB an instance, with only the used size bin kept), so the sign-off runs as many benches at once as there are cores, and no more than the free memory holds at 3.5 GB each. Every bench's time-out is at least twice its longest run in the CI run, where six benches ran at once on 8 cores. Two or more extra macro runs can exhaust the memory, and the kernel then ends a bench. Each macro bench log prints ngspice's account of every run (time points, rejected points, Newton iterations, setup, load, factor and solve time) and the bench's own CPU and wall time.
 
 ## Ports
 

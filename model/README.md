@@ -67,7 +67,7 @@ The model bench (`python3 -m icemargin.model_bench`, bench `model` in signoff/ic
 |---|---|---|
 | model_cell | one cell cut from the extracted array, wordline open, both bitlines held at VDD | CELL_CURRENT_UA |
 | model_core | the macro without its control logic (decoder, extracted array, precharge, columns, replica, amplifiers as load), driven through kit buffers as the control drives it; a read of word 31, then a write of its complement | wordline, RWL, split, replica, detector, tap, restore and write parameters |
-| model_control | the control netlist with the macro's periphery as its load and RBL driven, so TAP and LAST come from the replica block; a read, then a write | the control delays |
+| model_control | the routed control netlist on its kit cells as extracted from their drawn layouts, with the macro's periphery as its load and RBL driven, so TAP and LAST come from the replica block; a read, then a write | the control delays |
 | model_sense | 16 amplifiers, one a split and data value, from data lines charged to the split on the fitted bitline capacitance | SENSE_* |
 
 The bench then runs the trim search (the same function as every macro bench), reads all 32 words of the checkerboard on the model in Icarus and on the transistors with the extracted array, and takes the access time of every bit that changes from CLK at 50% to Q at 50%. It prints the worst absolute difference as `access_error_pct`.
