@@ -268,7 +268,7 @@ Four rows hold at one corner only. From the CI run:
      - 3.22%
      - model against the extracted array
 
-The supply bench (supply_current) runs at 50 MHz with the testbench's input drivers on their own supply, so the charge of CLK's pins and wire is not in its figures. It runs 8 toggling write-read pairs first and then 4 alternating pairs. The toggling pairs start from the checkerboard. Each write stores the inverse checkerboard word into one of words 0 to 7, so it flips every bit of its word, and each read takes a word of 16 to 31 that returns the complement of the word read before, so every Q toggles. The address changes on every edge. Each alternating pair writes 0x5A or 0xA5 to a word and reads it back. The bench prints ``idd_toggle_ua``, the average over the toggling pairs, and ``idd_ua``, the average over the alternating pairs.
+The supply bench (supply_current) runs at 50 MHz with the testbench's input drivers on their own supply, so the charge of CLK's pins and wire (about 51 fF, 4.6 uA at 1.8 V and 50 MHz by C V f) is drawn outside the macro and is not in its figures. It runs 8 toggling write-read pairs first and then 4 alternating pairs. The toggling pairs start from the checkerboard. Each write stores the inverse checkerboard word into one of words 0 to 7, so it flips every bit of its word, and each read takes a word of 16 to 31 that returns the complement of the word read before, so every Q toggles. The address changes on every edge. Each alternating pair writes 0x5A or 0xA5 to a word and reads it back. The bench prints ``idd_toggle_ua``, the average over the toggling pairs, and ``idd_ua``, the average over the alternating pairs.
 
 The current by block comes from the supply split run, in uA. The bench itself printed 172.63 uA and 170.30 uA on that tree, against 172.76 uA and 170.10 uA in the CI run:
 
@@ -306,7 +306,7 @@ The current by block comes from the supply split run, in uA. The bench itself pr
      - 172.6
      - 170.2
 
-Over the toggling pairs the control logic's 18 registers draw 31.3 uA, its sequencing gates with the analog loads that they drive 19.0 uA, and the two cells of the WLEN delay chain 3.6 uA.
+Over the toggling pairs the control logic's 18 registers draw 31.2 uA, its sequencing gates with the analog loads that they drive 18.9 uA, and the two cells of the WLEN delay chain 3.6 uA.
 
 The standby current is the array supply (11.58 nA) and the bitline leakage through the access devices into the stored zeros (3.75 nA), fed by the precharge, averaged from 100 ns to 200 ns of a transient. The bench uses the sleep decks' junction floor (gmin = 1e-15, abstol = 1e-14), because ngspice's default gmin adds about 2 pA a junction at 1.98 V. With the default it printed 18.7 nA (13.9 and 4.8 nA).
 

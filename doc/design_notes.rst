@@ -331,5 +331,5 @@ The clock tree reached the registers 0.49 to 0.55 ns after CLK at the slow corne
 The WLEN chain and the sequencing gates
 ---------------------------------------
 
-With every register clocked straight from CLK, RA, SEL and WD settled 0.41 ns before WLEN started to conduct at ff_1v98_m40 (readwrite), against a 50 ps floor, so the WLEN chain lost its dlymetal6s6s_1 and keeps a dlygate4sd1_1 and a dlymetal6s4s_1. WLEN and PCH_N now come from and3b_2 and or3_2, and SEL from a dfxbp_1. WREN from an and2_2 was tried as well. It rose 64 ps after the selected wordline in a write, where the and2_4 had risen 34 ps before it, so the wordline opened ahead of the write drivers, and the array and the amplifiers drew 3.2 uA more than the smaller gate saved. WREN keeps its and2_4. With these changes the control logic draws 53.7 uA over the toggling pairs (31.3 uA in the registers, 19.0 uA in the gates, 3.6 uA in the chain), and the supply bench printed 172.6 uA over the toggling pairs and 170.3 uA over the alternating ones (commit f4b545c). RA, SEL and WD settle 0.25 ns before WLEN at ff_1v98_m40, and the read access time at ss_1v62_85 is 3.595 ns (checkerboard), over the leaner read's 3.3 ns aim and inside the 5 ns row.
+With every register clocked straight from CLK, RA, SEL and WD settled 0.41 ns before WLEN started to conduct at ff_1v98_m40 (readwrite), against a 50 ps floor, so the WLEN chain lost its dlymetal6s6s_1 and keeps a dlygate4sd1_1 and a dlymetal6s4s_1. WLEN and PCH_N now come from and3b_2 and or3_2, and SEL from a dfxbp_1. WREN from an and2_2 was tried as well. It rose 64 ps after the selected wordline in a write, where the and2_4 had risen 34 ps before it, so the wordline opened ahead of the write drivers, and the array and the amplifiers drew 3.2 uA more than the smaller gate saved. WREN keeps its and2_4. With these changes the control logic draws 53.7 uA over the toggling pairs (31.2 uA in the registers, 18.9 uA in the gates, 3.6 uA in the chain), and the supply bench printed 172.6 uA over the toggling pairs and 170.3 uA over the alternating ones (commit f4b545c). RA, SEL and WD settle 0.25 ns before WLEN at ff_1v98_m40. Every control cell is slower with its own capacitance: the model's fit at tt_1v80_25 puts CLK to PCH_N at 0.819 ns and CLK to WLEN at 1.273 ns, against 0.660 and 1.097 ns in its fit on the kit's cell netlists with the clock tree and three delay cells. The read access time at ss_1v62_85 is therefore 3.595 ns (checkerboard), over the leaner read's 3.3 ns aim and inside the 5 ns row.
 

@@ -63,7 +63,7 @@ The project's own rows for sleep, the leaner read and the toggling supply curren
 | Footer drop during the reads and writes of readwrite | at most 20 mV | 10.66 mV | sf_1v62_85 (worst) | extracted array |
 | Selected wordline to SAE, 50% to 50% | at most 0.58 ns | 0.508 ns (1.04 ns before; solver band +0.007 ns) | ss_1v62_85 | extracted array |
 | Read access time, leaner read | at most 3.3 ns | 3.598 ns, open (solver band +0.075 ns) | ss_1v62_85 | extracted array |
-| Average supply current, 50 MHz, every bit and every Q toggling (8 write-read pairs from the checkerboard, each write storing the inverse checkerboard word into one of words 0 to 7 and each read taking a word of 16 to 31 that returns the complement of the read before, with a new address on every edge) | at most 180 uA | 172.8 uA | tt_1v80_25 | extracted array |
+| Average supply current, 50 MHz, alternating read and write, every bit and every Q toggling (each write flips its whole word, each read returns the complement of the read before, a new address on every edge) | at most 180 uA | 172.8 uA | tt_1v80_25 | extracted array |
 | Average supply current, leaner read | at most 120 uA | 170.1 uA, open | tt_1v80_25 | extracted array |
 | Bitline coupling to another column's bitline or RBL | at most 10% of its wire capacitance | 4.98% (46% before) | | extracted array |
 | Array area | at most 5,000 um2 (the plan's budget) | 3,241.8 um2 | | drawn layout |
