@@ -524,7 +524,7 @@ The sleep figures below are from the CI run, on the extracted array with the rou
 
 VSSA is lowest at ss_1v62_85, where the footer's own switch, off but wide, leaks as much as the cells and holds VSSA at 46 mV. The array's supply current in sleep (cells and the bitline paths, from ``sleep_array``) is 3.48 nA at ff_1v98_m40 and 85 C, where VSSA sits at 363 mV and carries 1.98 pF, against 15.3 nA for the awake array there (leakage), both with the same junction floor (gmin = 1e-15).
 
-The whole macro's current, awake and idle (EN low, clock stopped) and asleep, with every block on its own supply (``sleep_idle`` and ``sleep_macro``), in nA. The footer has no supply of its own, and the last row is the current that it carries from VSSA to VSS, which the array's row already counts:
+The whole macro's current, awake and idle (EN low, clock stopped) and asleep, with every block on its own supply (``sleep_idle`` and ``sleep_macro``) and with each block's inputs held at one idle state by ideal sources, in nA. The wired macro, driven by its own control logic, draws more. The footer has no supply of its own, and the last row is the current that it carries from VSSA to VSS, which the array's row already counts:
 
 .. list-table::
    :header-rows: 1

@@ -57,7 +57,7 @@ The project's own rows for sleep, the leaner read and the toggling supply curren
 |---|---|---|---|---|
 | Bit errors after 1 us of sleep with the clock stopped, every cell and the first two reads after wake | 0 | 0 | every corner | extracted array |
 | Array supply current in sleep, cells and bitline paths | at most 5 nA (aim 3 nA) | 3.48 nA | ff_1v98_m40 at 85 C | extracted array |
-| Whole macro supply current, awake and idle (EN low, clock stopped) | at most 300 nA | 30.5 nA (4.52 uA before the high-threshold periphery) | ff_1v98_m40 at 85 C | extracted array, routed control |
+| Whole macro supply current, awake and idle (EN low, clock stopped), with each block's inputs held at one idle state by ideal sources. The wired macro, driven by its own control logic, draws more. | at most 300 nA | 30.5 nA (4.52 uA before the high-threshold periphery) | ff_1v98_m40 at 85 C | extracted array, routed control |
 | Whole macro supply current in sleep | at most 30 nA (aim 10 nA) | 18.1 nA, 6.9 of it in the control logic | ff_1v98_m40 at 85 C | extracted array, routed control |
 | Hold SNM in sleep at the footer's own bias, mean minus 4 sigma | at least 100 mV | 253.5 mV | fs_1v62_m40 (worst) | schematic, 100 samples |
 | Footer drop during the reads and writes of readwrite | at most 20 mV | 10.66 mV | sf_1v62_85 (worst) | extracted array |
