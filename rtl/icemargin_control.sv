@@ -84,7 +84,9 @@ module icemargin_control (
 
     // sequencing gates
     // A read's TAP closes the wordlines at once, without waiting for the access
-    // register's clear; a write still ends on LAST through the clear.
+    // register's clear; a write still ends on LAST through the clear. WLEN and
+    // PCH_N come from x2 gates to switch less charge. WREN keeps its x4, because
+    // an x2 raised it after the selected wordline and cost more than it saved.
     (* keep *) sky130_fd_sc_hd__and2b_1 u_read_tap (
         .A_N(we_q), .B(TAP), .X(read_tap)
     );
