@@ -36,7 +36,7 @@ Ports
      - Function
    * - CLK
      - input
-     - An access starts on the rising edge. CLK drives the clock pins of the control logic's 18 registers directly, with no buffer inside the macro, about 51 fF with its wire (18.7 fF of routed wire and 32.3 fF of pins in the kit's typical Liberty), so the clock's charge is drawn by the driver outside the macro.
+     - An access starts on the rising edge. CLK drives the clock pins of the control logic's 18 registers directly, with no buffer inside the macro, about 53 fF with its wire (20.8 fF of routed wire and 32.3 fF of pins in the kit's typical Liberty), so the clock's charge is drawn by the driver outside the macro.
    * - RST_N
      - input
      - Active low. Assertion is asynchronous and returns the control logic to idle (wordlines low, precharge on, awake). Release is synchronised to CLK, and the first two rising edges after release are ignored. The array keeps its data, except in a word whose write was cut short.
@@ -268,7 +268,7 @@ Four rows hold at one corner only. From the CI run:
      - 3.22%
      - model against the extracted array
 
-The supply bench (supply_current) runs at 50 MHz with the testbench's input drivers on their own supply, so the charge of CLK's pins and wire (about 51 fF, 4.6 uA at 1.8 V and 50 MHz by C V f) is drawn outside the macro and is not in its figures. It runs 8 toggling write-read pairs first and then 4 alternating pairs. The toggling pairs start from the checkerboard. Each write stores the inverse checkerboard word into one of words 0 to 7, so it flips every bit of its word, and each read takes a word of 16 to 31 that returns the complement of the word read before, so every Q toggles. The address changes on every edge. Each alternating pair writes 0x5A or 0xA5 to a word and reads it back. The bench prints ``idd_toggle_ua``, the average over the toggling pairs, and ``idd_ua``, the average over the alternating pairs.
+The supply bench (supply_current) runs at 50 MHz with the testbench's input drivers on their own supply, so the charge of CLK's pins and wire (about 53 fF, 4.8 uA at 1.8 V and 50 MHz by C V f) is drawn outside the macro and is not in its figures. It runs 8 toggling write-read pairs first and then 4 alternating pairs. The toggling pairs start from the checkerboard. Each write stores the inverse checkerboard word into one of words 0 to 7, so it flips every bit of its word, and each read takes a word of 16 to 31 that returns the complement of the word read before, so every Q toggles. The address changes on every edge. Each alternating pair writes 0x5A or 0xA5 to a word and reads it back. The bench prints ``idd_toggle_ua``, the average over the toggling pairs, and ``idd_ua``, the average over the alternating pairs.
 
 The current by block comes from the supply split run, in uA. The bench itself printed 172.63 uA and 170.30 uA on that tree, against 172.76 uA and 170.10 uA in the CI run:
 

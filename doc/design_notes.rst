@@ -326,7 +326,7 @@ The control netlist was written from the kit's cell netlists, which are LVS netl
 Clock tree and hold cells in the supply current
 -----------------------------------------------
 
-The clock tree reached the registers 0.49 to 0.55 ns after CLK at the slow corner, later than the inputs may change, so hold repair put a dlygate4sd3_1 on 15 inputs, and a sixteenth between the reset synchroniser and the access clear for the access register's removal check. Every one of those cells switched in every cycle. The flow now keeps clock tree synthesis off CLK (``set_cts_config -skip_nets``), so the CLK pin drives the 18 register clock pins as one net (18.7 fF of wire, about 51 fF with the pins), with 29 ps of skew at the slow corner and 13.5 ps at the fast one, and the clock's charge is the driver's outside the macro. Hold is repaired to zero slack, not to 0.1 ns, because the inputs keep only about 0.14 ns of hold slack after routing at the slow corner, and less in the estimates before it. The access register now clears on RST_N, as the sleep register does, and its input waits for the synchroniser, so a release near an edge finds its input and output both low and no removal check is left. The block has no clock tree and no hold cells, and the supply bench printed 176.2 uA over the toggling pairs with the control logic at 58.0 uA.
+The clock tree reached the registers 0.49 to 0.55 ns after CLK at the slow corner, later than the inputs may change, so hold repair put a dlygate4sd3_1 on 15 inputs, and a sixteenth between the reset synchroniser and the access clear for the access register's removal check. Every one of those cells switched in every cycle. The flow now keeps clock tree synthesis off CLK (``set_cts_config -skip_nets``), so the CLK pin drives the 18 register clock pins as one net (18.7 fF of wire, about 51 fF with the pins, in that first routing; 20.8 and 53 fF once the WLEN chain and gates below were changed), with 29 ps of skew at the slow corner and 13.5 ps at the fast one, and the clock's charge is the driver's outside the macro. Hold is repaired to zero slack, not to 0.1 ns, because the inputs keep only about 0.14 ns of hold slack after routing at the slow corner, and less in the estimates before it. The access register now clears on RST_N, as the sleep register does, and its input waits for the synchroniser, so a release near an edge finds its input and output both low and no removal check is left. The block has no clock tree and no hold cells, and the supply bench printed 176.2 uA over the toggling pairs with the control logic at 58.0 uA.
 
 The WLEN chain and the sequencing gates
 ---------------------------------------

@@ -107,7 +107,7 @@ make test       # the product tests
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | input | An access starts on the rising edge. CLK drives the clock pins of the control logic's 18 registers directly, with no buffer inside the macro, about 51 fF with its wire, so the clock's charge is drawn by the driver outside the macro. |
+| CLK | input | An access starts on the rising edge. CLK drives the clock pins of the control logic's 18 registers directly, with no buffer inside the macro, about 53 fF with its wire, so the clock's charge is drawn by the driver outside the macro. |
 | RST_N | input | Active low. Assertion is asynchronous and returns the control logic to idle (wordlines low, precharge on, awake). WLEN and WREN are low and SLEEP_N is high as soon as RST_N is, and PCH_N and SAE are low once RWL and TAP have fallen. The address, data and WE registers are not reset, so an access cut short by reset never moves to another word. They load A, D and WE at every rising edge of CLK, in reset or not, so RA, WD, SEL, SEL_N and READ are unknown after power-up until the first rising edge of CLK, and keep their values through a reset. Q is not reset either. It holds the last word read, and after power-up it is unknown until the first read. Release is synchronised to CLK, and the first two rising edges after release are ignored. The array keeps its data, except in a word whose write was cut short. |
 | EN | input | Access enable, registered at the rising edge. Low means no access. |
 | SLEEP | input | Retention request, registered at the rising edge. While the registered SLEEP is high no access starts (EN is ignored), precharge is off, every wordline is held low, and the footer lets the array's source rail VSSA rise to its retention bias. CLK may stop after one rising edge with SLEEP high. The first rising edge with SLEEP low ends the sleep, and an access may start on the next edge. Reset clears it at once, and SLEEP is taken only from the third rising edge after release. The array keeps its data. |
